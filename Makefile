@@ -1,0 +1,41 @@
+# Abbisa: build and check. Run from the project's root.
+# PDK_ROOT must point at the kits (ihp-sg13g2 is used).
+export PDK := ihp-sg13g2
+LEAVES := abbisa_gm1 abbisa_gm2 abbisa_cmfb_g abbisa_cmfb_x abbisa_swcap abbisa_bias abbisa_clkgen
+NETDIR := build/netlist
+CONFIG := signoff/abbisa.toml
+BENCH ?= func
+CORNER ?= tt
+
+.PHONY: all schematics netlist sim test pytest signoff pending clean
+
+all: netlist
+
+# The .sch files are typed out from the hand-written sources in xschem/src by xschem/gen_sch.py.
+schematics: $(LEAVES:%=xschem/%.sch)
+xschem/%.sch: xschem/src/%.cir xschem/gen_sch.py
+	python3 xschem/gen_sch.py $< $@
+
+# Netlists for simulation are built from the schematics by xschem, one .spice per leaf.
+netlist: $(LEAVES:%=$(NETDIR)/%.spice)
+$(NETDIR)/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	cd $(NETDIR) && xschem -n -s -q -x --rcfile $(CURDIR)/xschem/xschemrc \
+	  --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' -o $(CURDIR)/$(NETDIR) $(CURDIR)/$< >xschem_$*.log 2>&1
+	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "error: no netlist for $*"; cat $(NETDIR)/xschem_$*.log; exit 1; }
+
+# One bench at one corner while designing: make sim BENCH=func CORNER=tt
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest:
+	python3 -m pytest -q tests
+
+# The project's test command (README): netlists from source, pytest, the sign-off on every configuration.
+test: netlist pytest
+	@rc=0; for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$rc
+
+clean:
+	rm -rf build

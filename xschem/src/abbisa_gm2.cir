@@ -1,0 +1,22 @@
+* Abbisa Gm2: class-AB sinh transconductor, non-inverting per side.
+* Per side: I(X+) = I(gp) - I(gn) = 2*I0*sinh((Vgp-Vgn)/(2*n*UT)), I0 = 7.5 nA at G CM = vref_g (Iq = 2*I0 = 15 nA).
+* The core quiescent current is fixed by the G common mode (CMFB_G), never by vbx (R3).
+* vbx moves only the matched CM pair (XM9, XM10) against fixed unit sinks (XM11, XM12).
+.subckt abbisa_gm2 vdd vss gp gn xp xn vbx vbias
+XM1 ap gp vss vss sg13_lv_nmos w=0.15u l=8u ng=1   ; core, gp -> mirrored into xp; W/L 1/53 sets G CM >= 0.1 V at ff 70 C (Gm1 load headroom)
+XM2 xp gn vss vss sg13_lv_nmos w=0.15u l=8u ng=1   ; core, gn sinks from xp; matched to XM1
+XM3 an gn vss vss sg13_lv_nmos w=0.15u l=8u ng=1   ; core, gn -> mirrored into xn
+XM4 xn gp vss vss sg13_lv_nmos w=0.15u l=8u ng=1   ; core, gp sinks from xn
+XM5 ap ap vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror diode; small gate keeps the mirror pole ~4 MHz at 7.5 nA, far above the loop's 0.5 MHz
+XM6 xp ap vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror output into xp, 1:1
+XM7 an an vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror diode, other side
+XM8 xn an vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror output into xn
+XM9 xp vbx vdd vdd sg13_lv_pmos w=1u l=4u ng=1     ; CM pair source, unit size (5 nA nominal), moved by CMFB_X only
+XM10 xn vbx vdd vdd sg13_lv_pmos w=1u l=4u ng=1    ; CM pair source, matched to XM9
+XM11 xp vbias vss vss sg13_lv_nmos w=1u l=4u ng=1  ; fixed unit sink 5 nA: gives the CM pair a +-5 nA range at X
+XM12 xn vbias vss vss sg13_lv_nmos w=1u l=4u ng=1  ; fixed unit sink, matched to XM11
+Cw1 ap vss 1f                                      ; estimated wire load
+Cw2 an vss 1f                                      ; estimated wire load
+Cw3 xp vss 2f                                      ; estimated wire load, X+
+Cw4 xn vss 2f                                      ; estimated wire load, X-
+.ends
