@@ -1,0 +1,35 @@
+Abbisa droop: held-current droop over 25 us after a full-scale sample, clock held low 40 us
+* Hand-written bench; the row runs at ff (1.32 V, 70 C). +40 nA / -40 nA per side is sampled for
+* four periods; the fifth sampling phase ends at 4.5*tper and the clock then stays low for 40 us.
+* Record droop.dat; measure.droop prints droop_na = abs(Iod(t_h + 26 us) - Iod(t_h + 1 us)).
+.param fs=20e3 mode=0
+.include benches/fixture.inc
+* Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. Five sampling
+* phases from t = 0, then held low (hold) from 4.5*tper to the end. (PWL typed out by a short script.)
+Vclks clks 0 PWL(
++ 0 {vdd} {0.5*tper} {vdd} {0.5*tper+5n} 0 {1*tper-5n} 0
++ {1*tper} {vdd} {1.5*tper} {vdd} {1.5*tper+5n} 0 {2*tper-5n} 0
++ {2*tper} {vdd} {2.5*tper} {vdd} {2.5*tper+5n} 0 {3*tper-5n} 0
++ {3*tper} {vdd} {3.5*tper} {vdd} {3.5*tper+5n} 0 {4*tper-5n} 0
++ {4*tper} {vdd} {4.5*tper} {vdd} {4.5*tper+5n} 0)
+Rclk clks clk 10k
+.nodeset v(xip.phi1)={vdd} v(xip.phi1e)={vdd} v(xip.phi2)=0
+.include spice/abbisa.spice
+Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
+Iinp 0 sp 40n
+Iinn 0 sn -40n
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn)
++ vamp#branch vamn#branch vinp#branch vinn#branch
+.tran 20n {4.5*tper+42u}
+.control
+set num_threads=1
+run
+.include benches/guard.inc
+let vclk = v(clk)
+let iod = vamp#branch - vamn#branch
+let iin = vinp#branch - vinn#branch
+set wr_singlescale
+set wr_vecnames
+wrdata droop.dat vclk iod iin
+.endc
+.end

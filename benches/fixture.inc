@@ -1,0 +1,34 @@
+* Abbisa bench fixture (hand-written; included by every bench): sources with their real impedances
+* and the load, a second abbisa_core held in its sampling state with its own bias and supply.
+* Needs .param vdd (from the corner), mode and fs. The deck adds its clock source (own source,
+* 5 ns edges, through 10 kOhm into node clk), the cell under test between vdd, clk, iref, modep, pdp, inp, inn, outp, outn; the two ideal input
+* sources (Iinp from 0 into node sp, Iinn from 0 into node sn, in+ = -in-), and the analysis.
+.include spice/abbisa_core.spice
+.param tper={1/fs}
+* The IP's supply feeds the IP and iref only.
+Vdd vdd 0 {vdd}
+* iref: ideal 5 nA hung from the IP's vdd, with its 1 GOhm || 50 fF
+Iref vdd iref 5n
+Rref vdd iref 1G
+Cref vdd iref 50f
+* mode and pd pins on sources of their own
+Vmode modep 0 {mode*vdd}
+Vpd pdp 0 0
+* Inputs: the ideal sources' own impedance 1 GOhm || 20 fF, a 0 V ammeter on each
+Rsp sp 0 1G
+Csp sp 0 20f
+Rsn sn 0 1G
+Csn sn 0 20f
+Vinp sp inp 0
+Vinn sn inn 0
+* 0 V ammeters between the outputs and the load
+Vamp outp lp 0
+Vamn outn ln 0
+* Load: a second abbisa_core held in its sampling state, with its own bias and supply
+VddL vddl 0 {vdd}
+IrefL vddl irefl 5n
+RrefL vddl irefl 1G
+CrefL vddl irefl 50f
+XbiasL vddl 0 irefl modep 0 vbpl vbiasl vbrl vrefgl vrefxl abbisa_bias
+XL vddl 0 lp ln lp ln vddl vddl 0 vbpl vbiasl vbrl vrefgl vrefxl
++ gpl gnl gpl gnl vbnl vbnl vbxl vbxl 0 abbisa_core

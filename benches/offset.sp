@@ -1,0 +1,29 @@
+Abbisa offset: held differential output at zero input, 20 kS/s, 8 cycles
+* Hand-written bench. The row draws 30 mismatch samples at typical; each run is one sample.
+* ioff_na is the mean held Iod (last 20% of each hold phase) over the last four of the eight holds.
+.param fs=20e3 mode=0
+.include benches/fixture.inc
+* Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. It starts high
+* (sampling) so that the operating point has no floating H; the first hold begins at tper/2.
+Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})
+Rclk clks clk 10k
+.nodeset v(xip.phi1)={vdd} v(xip.phi1e)={vdd} v(xip.phi2)=0
+.include spice/abbisa.spice
+Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
+Iinp 0 sp 0
+Iinn 0 sn 0
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vamp#branch vamn#branch
+.tran 20n {8*tper}
+.control
+set num_threads=1
+run
+.include benches/guard.inc
+let iod = vamp#branch - vamn#branch
+meas tran o_h5 avg iod from={4.9*tper} to={5*tper}
+meas tran o_h6 avg iod from={5.9*tper} to={6*tper}
+meas tran o_h7 avg iod from={6.9*tper} to={7*tper}
+meas tran o_h8 avg iod from={7.9*tper} to={8*tper}
+let ioff_na = 1e9*(o_h5 + o_h6 + o_h7 + o_h8)/4
+echo "ioff_na = $&ioff_na"
+.endc
+.end

@@ -1,0 +1,26 @@
+Abbisa power: supply power at 20 kS/s with the 40 nA tone, reference current and clock generator included
+* Hand-written bench: thd20k's stimulus. The IP's vdd source feeds only the IP and iref (F9); the load,
+* the inputs and the clock have sources of their own. power_nw = -vdd * mean(i(Vdd)) over the 64 samples.
+.param fs=20e3 mode=0 amp=40n fin={5/64*fs}
+.include benches/fixture.inc
+* Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. It starts high
+* (sampling) so that the operating point has no floating H; the first hold begins at tper/2.
+Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})
+Rclk clks clk 10k
+.nodeset v(xip.phi1)={vdd} v(xip.phi1e)={vdd} v(xip.phi2)=0
+.include spice/abbisa.spice
+Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
+Iinp 0 sp SIN(0 {amp} {fin})
+Iinn 0 sn SIN(0 {-amp} {fin})
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vdd#branch
+.tran 20n {74*tper}
+.control
+set num_threads=1
+run
+.include benches/guard.inc
+meas tran p_idd avg vdd#branch from={10*tper} to={74*tper}
+meas tran p_vdd avg v(vdd) from={10*tper} to={74*tper}
+let power_nw = -p_vdd*p_idd*1e9
+echo "power_nw = $&power_nw"
+.endc
+.end

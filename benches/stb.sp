@@ -1,0 +1,85 @@
+Abbisa stb: differential sampling-loop gain by Tian's method, loop broken at Gm1-out/Gm2-in
+* Hand-written bench. Sampling state: clk held high through 10 kOhm, so the clock generator keeps
+* phi1 and phi1e on. DC input idc_fs * full scale per side (in+ = -in-). The loop is broken on the real
+* netlist between gp/gp2 and gn/gn2 (abbisa_core brings both out); DM injection, +1 on one side and
+* -1 on the other, excites the half circuit alone. Run 1 injects voltage, run 2 current.
+* T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(driver)/v(receiver), Ti = i(driver side)/i(receiver side).
+* Prints pm_deg, ugf_hz, gm_db at idc = 0 (the locked row) and pm_fs_deg, the worse of +-full
+* scale (40 nA in mode 0, 100 nA in mode 1; the project's stretch row pm_loop_fs, F3).
+.param fs=20e3
+* full scale per side: 40 nA in mode 0, 100 nA in mode 1 (mode comes from the row's 'at');
+* the DC input is idc_fs times full scale
+.param ifs={40n + 60n*mode}
+.param idc_fs=0
+.include benches/fixture.inc
+* Clock held high (sampling state) on its own source, through 10 kOhm
+Vclks clks 0 {vdd}
+Rclk clks clk 10k
+Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x abbisa_bias
+Xclk vdd 0 clk pdp phi1 phi1e phi2 abbisa_clkgen
+.nodeset v(phi1)={vdd} v(phi1e)={vdd} v(phi2)=0
+Xcore vdd 0 inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
++ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp abbisa_core
+* the CM loops stay closed here
+Vjn vbn vbn2 0
+Vjx vbx vbx2 0
+* Tian probes: voltage in series (receiver minus driver), current into the driver node
+Vip gp2 gp DC 0 AC 0
+Vin gn2 gn DC 0 AC 0
+Iip 0 gp DC 0 AC 0
+Iin 0 gn DC 0 AC 0
+Iinp 0 sp {idc_fs*ifs}
+Iinn 0 sn {-idc_fs*ifs}
+.control
+set num_threads=1
+let pm_list = vector(3)
+let ugf_list = vector(3)
+let gm_list = vector(3)
+let k = 0
+foreach sgn 0 1 -1
+  alterparam idc_fs = $sgn
+  reset
+  alter Vip acmag=1
+  alter Vin acmag=1
+  alter @vin[acphase]=180
+  alter Iip acmag=0
+  alter Iin acmag=0
+  ac dec 20 10 1g
+  let va = (v(gp) - v(gn))/2
+  let vb = (v(gp2) - v(gn2))/2
+  let tv = -va/vb
+  set p_v = $curplot
+  alter Vip acmag=0
+  alter Vin acmag=0
+  alter Iip acmag=1
+  alter Iin acmag=1
+  alter @iin[acphase]=180
+  ac dec 20 10 1g
+  let ib = -(i(Vip) - i(Vin))/2
+  let ti = (1 - ib)/ib
+  let tv = {$p_v}.tv
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac s_ugf when tdb=0 fall=1
+  meas ac s_ph find tph at=s_ugf
+  meas ac s_f180 when tph=-180 fall=1
+  meas ac s_gm find tdb at=s_f180
+  let pm_list[k] = 180 + s_ph
+  let ugf_list[k] = s_ugf
+  let gm_list[k] = -s_gm
+  let k = k + 1
+end
+let pm_deg = pm_list[0]
+let ugf_hz = ugf_list[0]
+let gm_db = gm_list[0]
+let pm_fs_deg = min(pm_list[1], pm_list[2])
+echo "pm_deg = $&pm_deg"
+echo "ugf_hz = $&ugf_hz"
+echo "gm_db = $&gm_db"
+echo "pm_fs_deg = $&pm_fs_deg"
+let pm_pos = pm_list[1]
+let pm_neg = pm_list[2]
+echo "margins at +full scale $&pm_pos deg, at -full scale $&pm_neg deg"
+.endc
+.end

@@ -1,0 +1,90 @@
+Abbisa stb_cmfb: common-mode loop gains by Tian's method, loops broken at vbn/vbn2 and vbx/vbx2
+* Hand-written bench. abbisa_core brings each CMFB output out twice (vbn: CMFB_G's output, vbn2: Gm1's
+* loads; vbx: CMFB_X's output and hold capacitor, vbx2: Gm2's CM pair). One loop is broken at a time,
+* the other stays joined; the sampling loop (gp/gp2, gn/gn2) stays closed. CMFB_G is run in the
+* sampling state (clk high) and in the hold state (clk low: H floats, S3 joins X to the load) and
+* the worse margin is printed (F4). All runs use 1 TOhm node shunts (see below). CMFB_X acts only while sampling, so it is run there.
+* T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(driver)/v(receiver), Ti = i(driver side)/i(receiver side).
+.param fs=20e3
+.param clkv=1
+* Hold: H floats on CH; its DC level comes from junction and switch leakage, which the operating
+* point cannot resolve. A 1 TOhm shunt on every node gives it one: at most 1.3 pA, under 1e-3 of the
+* smallest bias current, and at the loops' crossovers (>10 kHz) its admittance is under 1e-3 of a
+* 10 fF node's. The shunts stay for all three runs.
+.option rshunt=1e12
+.include benches/fixture.inc
+* Clock held at a DC level (clkv = 1 sampling, 0 hold) on its own source, through 10 kOhm
+Vclks clks 0 {clkv*vdd}
+Rclk clks clk 10k
+Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x abbisa_bias
+Xclk vdd 0 clk pdp phi1 phi1e phi2 abbisa_clkgen
+.nodeset v(phi1)={clkv*vdd} v(phi1e)={clkv*vdd} v(phi2)={(1-clkv)*vdd}
+Xcore vdd 0 inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
++ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp abbisa_core
+Vjp gp2 gp 0
+Vjn gn2 gn 0
+* Tian probes on both CM loops (zero when not used)
+Vig vbn2 vbn DC 0 AC 0
+Iig 0 vbn DC 0 AC 0
+Vix vbx2 vbx DC 0 AC 0
+Iix 0 vbx DC 0 AC 0
+Iinp 0 sp 0
+Iinn 0 sn 0
+.control
+set num_threads=1
+let pm_g = vector(2)
+let k = 0
+* CMFB_G, sampling then hold
+foreach st 1 0
+  alterparam clkv = $st
+  reset
+  alter Vig acmag=1
+  alter Iig acmag=0
+  ac dec 20 10 1g
+  let tv = -v(vbn)/v(vbn2)
+  set p_v = $curplot
+  alter Vig acmag=0
+  alter Iig acmag=1
+  ac dec 20 10 1g
+  let ib = -i(Vig)
+  let ti = (1 - ib)/ib
+  let tv = {$p_v}.tv
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac g_ugf when tdb=0 fall=1
+  meas ac g_ph find tph at=g_ugf
+  let pm_g[k] = 180 + g_ph
+  echo "CMFB_G clkv=$st: crossover $&g_ugf Hz"
+  let k = k + 1
+  alter Iig acmag=0
+end
+let pm_g_deg = min(pm_g[0], pm_g[1])
+let pm_g_samp = pm_g[0]
+let pm_g_hold = pm_g[1]
+echo "CMFB_G margin sampling $&pm_g_samp deg, hold $&pm_g_hold deg"
+echo "pm_g_deg = $&pm_g_deg"
+* CMFB_X, sampling
+alterparam clkv = 1
+reset
+alter Vix acmag=1
+alter Iix acmag=0
+ac dec 20 10 1g
+let tv = -v(vbx)/v(vbx2)
+set p_v = $curplot
+alter Vix acmag=0
+alter Iix acmag=1
+ac dec 20 10 1g
+let ib = -i(Vix)
+let ti = (1 - ib)/ib
+let tv = {$p_v}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac x_ugf when tdb=0 fall=1
+meas ac x_ph find tph at=x_ugf
+let pm_x_deg = 180 + x_ph
+echo "CMFB_X crossover $&x_ugf Hz"
+echo "pm_x_deg = $&pm_x_deg"
+.endc
+.end

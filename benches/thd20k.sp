@@ -1,0 +1,31 @@
+Abbisa thd20k: THD of the held samples at 20 kS/s, 40 nA amplitude, coherent tone 5/64*fs = 1562.5 Hz
+* Hand-written bench. 10 clock periods to settle, then 64 held samples (settle counted in periods, F8).
+* The tone starts at t = 0; the first sampling instant is the clock's first falling edge (tper/2).
+* Record thd20k.dat: time, clock pin, differential output current, differential input current;
+* measure.thd prints thd_dbc, gain (about -1: the held copy is inverted), n_samples.
+.param fs=20e3 mode=0 amp=40n fin={5/64*fs}
+.include benches/fixture.inc
+* Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. It starts high
+* (sampling) so that the operating point has no floating H; the first hold begins at tper/2.
+Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})
+Rclk clks clk 10k
+.nodeset v(xip.phi1)={vdd} v(xip.phi1e)={vdd} v(xip.phi2)=0
+.include spice/abbisa.spice
+Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
+Iinp 0 sp SIN(0 {amp} {fin})
+Iinn 0 sn SIN(0 {-amp} {fin})
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn)
++ vamp#branch vamn#branch vinp#branch vinn#branch
+.tran 20n {74*tper}
+.control
+set num_threads=1
+run
+.include benches/guard.inc
+let vclk = v(clk)
+let iod = vamp#branch - vamn#branch
+let iin = vinp#branch - vinn#branch
+set wr_singlescale
+set wr_vecnames
+wrdata thd20k.dat vclk iod iin
+.endc
+.end
