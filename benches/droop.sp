@@ -4,6 +4,10 @@ Abbisa droop: held-current droop over 25 us after a full-scale sample, clock hel
 * Record droop.dat; measure.droop prints droop_na = abs(Iod(t_h + 26 us) - Iod(t_h + 1 us)).
 .param fs=20e3 mode=0
 .include benches/fixture.inc
+* The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
+Vdd vdd 0 {vdd}
+Vmode modep 0 {mode*vdd}
+Vpd pdp 0 0
 * Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. Five sampling
 * phases from t = 0, then held low (hold) from 4.5*tper to the end. (PWL typed out by a short script.)
 Vclks clks 0 PWL(

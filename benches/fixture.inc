@@ -1,19 +1,15 @@
 * Abbisa bench fixture (hand-written; included by every bench): sources with their real impedances
 * and the load, a second abbisa_core held in its sampling state with its own bias and supply.
 * Needs .param vdd (from the corner), mode and fs. The deck adds its clock source (own source,
-* 5 ns edges, through 10 kOhm into node clk), the cell under test between vdd, clk, iref, modep, pdp, inp, inn, outp, outn; the two ideal input
+* 5 ns edges, through 10 kOhm into node clk), the IP's supply Vdd (feeding only the IP and iref,
+* F9), the mode and pd sources (nodes modep, pdp), the cell under test between vdd, clk, iref, modep, pdp, inp, inn, outp, outn; the two ideal input
 * sources (Iinp from 0 into node sp, Iinn from 0 into node sn, in+ = -in-), and the analysis.
 .include spice/abbisa_core.spice
 .param tper={1/fs}
-* The IP's supply feeds the IP and iref only.
-Vdd vdd 0 {vdd}
 * iref: ideal 5 nA hung from the IP's vdd, with its 1 GOhm || 50 fF
 Iref vdd iref 5n
 Rref vdd iref 1G
 Cref vdd iref 50f
-* mode and pd pins on sources of their own
-Vmode modep 0 {mode*vdd}
-Vpd pdp 0 0
 * Inputs: the ideal sources' own impedance 1 GOhm || 20 fF, a 0 V ammeter on each
 Rsp sp 0 1G
 Csp sp 0 20f

@@ -7,6 +7,10 @@ Abbisa func: a pattern of held levels at 20 kS/s, read back through the self-cop
 * measure.func prints err_pct, the signed error of the largest magnitude (F10).
 .param fs=20e3 mode=0
 .include benches/fixture.inc
+* The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
+Vdd vdd 0 {vdd}
+Vmode modep 0 {mode*vdd}
+Vpd pdp 0 0
 * Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. It starts high
 * (sampling) so that the operating point has no floating H; the first hold begins at tper/2.
 Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})

@@ -1,8 +1,12 @@
 Abbisa offset: held differential output at zero input, 20 kS/s, 8 cycles
 * Hand-written bench. The row draws 30 mismatch samples at typical; each run is one sample.
-* ioff_na is the mean held Iod (last 20% of each hold phase) over the last four of the eight holds.
+* (fs = 20 kHz: the windows are written in us.) ioff_na is the mean held Iod (last 20% of each hold phase) over the last four of the eight holds.
 .param fs=20e3 mode=0
 .include benches/fixture.inc
+* The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
+Vdd vdd 0 {vdd}
+Vmode modep 0 {mode*vdd}
+Vpd pdp 0 0
 * Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. It starts high
 * (sampling) so that the operating point has no floating H; the first hold begins at tper/2.
 Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})
@@ -13,16 +17,16 @@ Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
 Iinp 0 sp 0
 Iinn 0 sn 0
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vamp#branch vamn#branch
-.tran 20n {8*tper}
+.tran 20n {8*tper+1u}
 .control
 set num_threads=1
 run
 .include benches/guard.inc
 let iod = vamp#branch - vamn#branch
-meas tran o_h5 avg iod from={4.9*tper} to={5*tper}
-meas tran o_h6 avg iod from={5.9*tper} to={6*tper}
-meas tran o_h7 avg iod from={6.9*tper} to={7*tper}
-meas tran o_h8 avg iod from={7.9*tper} to={8*tper}
+meas tran o_h5 avg iod from=245u to=250u
+meas tran o_h6 avg iod from=295u to=300u
+meas tran o_h7 avg iod from=345u to=350u
+meas tran o_h8 avg iod from=395u to=400u
 let ioff_na = 1e9*(o_h5 + o_h6 + o_h7 + o_h8)/4
 echo "ioff_na = $&ioff_na"
 .endc

@@ -1,8 +1,13 @@
 Abbisa power: supply power at 20 kS/s with the 40 nA tone, reference current and clock generator included
 * Hand-written bench: thd20k's stimulus. The IP's vdd source feeds only the IP and iref (F9); the load,
-* the inputs and the clock have sources of their own. power_nw = -vdd * mean(i(Vdd)) over the 64 samples.
+* the inputs and the clock have sources of their own. power_nw = -vdd * mean(i(Vdd)) over the 64 samples
+* (10 to 74 periods at 20 kHz: 0.5 to 3.7 ms).
 .param fs=20e3 mode=0 amp=40n fin={5/64*fs}
 .include benches/fixture.inc
+* The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
+Vdd vdd 0 {vdd}
+Vmode modep 0 {mode*vdd}
+Vpd pdp 0 0
 * Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. It starts high
 * (sampling) so that the operating point has no floating H; the first hold begins at tper/2.
 Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})
@@ -18,8 +23,8 @@ Iinn 0 sn SIN(0 {-amp} {fin})
 set num_threads=1
 run
 .include benches/guard.inc
-meas tran p_idd avg vdd#branch from={10*tper} to={74*tper}
-meas tran p_vdd avg v(vdd) from={10*tper} to={74*tper}
+meas tran p_idd avg vdd#branch from=500u to=3.7m
+meas tran p_vdd avg v(vdd) from=500u to=3.7m
 let power_nw = -p_vdd*p_idd*1e9
 echo "power_nw = $&power_nw"
 .endc

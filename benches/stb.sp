@@ -12,6 +12,10 @@ Abbisa stb: differential sampling-loop gain by Tian's method, loop broken at Gm1
 .param ifs={40n + 60n*mode}
 .param idc_fs=0
 .include benches/fixture.inc
+* The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
+Vdd vdd 0 {vdd}
+Vmode modep 0 {mode*vdd}
+Vpd pdp 0 0
 * Clock held high (sampling state) on its own source, through 10 kOhm
 Vclks clks 0 {vdd}
 Rclk clks clk 10k

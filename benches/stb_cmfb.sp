@@ -13,6 +13,10 @@ Abbisa stb_cmfb: common-mode loop gains by Tian's method, loops broken at vbn/vb
 * 10 fF node's. The shunts stay for all three runs.
 .option rshunt=1e12
 .include benches/fixture.inc
+* The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
+Vdd vdd 0 {vdd}
+Vmode modep 0 {mode*vdd}
+Vpd pdp 0 0
 * Clock held at a DC level (clkv = 1 sampling, 0 hold) on its own source, through 10 kOhm
 Vclks clks 0 {clkv*vdd}
 Rclk clks clk 10k

@@ -5,6 +5,10 @@ Abbisa thd200k: THD of the held samples at 200 kS/s (mode 1), 100 nA amplitude, 
 * measure.thd prints thd_dbc, gain (about -1: the held copy is inverted), n_samples.
 .param fs=200e3 mode=1 amp=100n fin={5/64*fs}
 .include benches/fixture.inc
+* The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
+Vdd vdd 0 {vdd}
+Vmode modep 0 {mode*vdd}
+Vpd pdp 0 0
 * Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. It starts high
 * (sampling) so that the operating point has no floating H; the first hold begins at tper/2.
 Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})

@@ -3,10 +3,10 @@
 * The core quiescent current is fixed by the G common mode (CMFB_G), never by vbx (R3).
 * vbx moves only the matched CM pair (XM9, XM10) against fixed unit sinks (XM11, XM12).
 .subckt abbisa_gm2 vdd vss gp gn xp xn vbx vbias
-XM1 ap gp vss vss sg13_lv_nmos w=0.15u l=8u ng=1   ; core, gp -> mirrored into xp; W/L 1/53 sets G CM >= 0.1 V at ff 70 C (Gm1 load headroom)
-XM2 xp gn vss vss sg13_lv_nmos w=0.15u l=8u ng=1   ; core, gn sinks from xp; matched to XM1
-XM3 an gn vss vss sg13_lv_nmos w=0.15u l=8u ng=1   ; core, gn -> mirrored into xn
-XM4 xn gp vss vss sg13_lv_nmos w=0.15u l=8u ng=1   ; core, gp sinks from xn
+XM1 ap gp vss vss sg13_lv_nmos w=0.15u l=16u ng=1  ; core, gp -> mirrored into xp; W/L 1/107 keeps the G CM at 0.11 V at ff 70 C (Gm1 load headroom; 1/53 left CMFB_G no loop gain there)
+XM2 xp gn vss vss sg13_lv_nmos w=0.15u l=16u ng=1  ; core, gn sinks from xp; matched to XM1
+XM3 an gn vss vss sg13_lv_nmos w=0.15u l=16u ng=1  ; core, gn -> mirrored into xn
+XM4 xn gp vss vss sg13_lv_nmos w=0.15u l=16u ng=1  ; core, gp sinks from xn
 XM5 ap ap vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror diode; small gate keeps the mirror pole ~4 MHz at 7.5 nA, far above the loop's 0.5 MHz
 XM6 xp ap vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror output into xp, 1:1
 XM7 an an vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror diode, other side

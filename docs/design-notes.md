@@ -1,0 +1,74 @@
+# Abbisa — design notes
+
+Each design failure met while building the cell: what failed, its cause, the fix. Figures are
+from the schematic netlists (xschem), in ngspice 45, at the corner named; "block bench" means
+`benches/blocks/NAME.sp`, "scratch" a hand run outside the sign-off.
+
+## Gm1 and CMFB_G
+
+1. **G common mode stuck high (0.54 V for vref_g 0.19 V, tt, scratch operating point).** CMFB_G's
+   diode (0.15u/15u) was meant to be 1/12 of a Gm1 load (0.5u/4u), but in this kit a narrow long
+   NMOS does not scale by W/L: the ratio came out 4.5, so at CMFB_G's full output the loads still
+   sank less than the pair gave. Fix: the diode is a stack of four devices of the load's own finger
+   (0.5u/4u); scratch DC: ratio 12.8 (tt), 17.8 (ss), 10.6 (ff).
+2. **CMFB_G phase margin 34 deg (mode 0) and 22 deg (mode 1) at tt (stb_cmfb).** With the whole
+   30 nA load on vbn, the CM loop's crossover (0.5-2.8 MHz) sat beside the vbn pole (a 12:1 mirror
+   with large load gates). Fix: each Gm1 load is a fixed part on vbias (4 unit fingers, ~24 nA) and
+   a part that CMFB_G moves (a stack of two 0.5u/4u devices, 2x its diode, ~5 nA). stb_cmfb, tt:
+   72 deg (mode 1) and 86 deg (mode 0).
+3. **Fixed load sized by the unit ratio sank 28.6 nA, not 20 nA (4 units, G at 0.095 V, tt).** A
+   weak-inversion NMOS unit's current depends on VDS (~20% more at the X level than as a diode,
+   ~50% at ff 70 C), and W ratios miss by up to 30%. Fix: fixed loads trimmed to 3 + 1 unit
+   fingers, which centres CMFB_G's range at tt (G CM 13 mV above vref_g).
+4. **A first attempt at a class-AB Gm1** (common source held at vref_x + Vsg by a flipped voltage
+   follower, for the full-scale step of the second review) put the follower's feedback device in
+   triode: its gate would have to sit above the common source at ff and at ss alike. Not kept; see
+   the step case under Sampling loop.
+
+## CMFB_X
+
+5. **X common mode at 0.67 V for vref_x 0.40 V (tt, scratch operating point).** The X-side devices
+   of the PMOS sense pairs drained into a PMOS diode, which sits about |Vgs| below vdd, above the
+   pairs' common source: the X-side devices ran reversed. Fix: they drain into an NMOS diode whose
+   mirror draws on the PMOS diode. Scratch: X at 0.412 V.
+6. **vbx hold switch**: vbx sits about |Vgs,p| below vdd, where a minimum NMOS switch is off. Fix: a
+   PMOS hold switch gated by phi2 (on in sampling and in the non-overlap gaps, off in hold). The
+   port phi1e of the architecture's table is phi2 in abbisa_cmfb_x for that reason.
+
+## Gm2
+
+7. **G common mode 0.02-0.03 V at ff 70 C** for a core device w=2u l=2u at 7.5 nA (scratch DC),
+   which leaves Gm1's NMOS loads no VDS. Fix: the core is 0.15u/8u (VGS at 7.5 nA: 0.16 V tt,
+   0.24 V ss, 0.07 V ff); vref_g comes from six such devices in series (bias block).
+
+## Bias
+
+8. **Units 54% high at first (block bench).** NMOS mirrors in weak inversion follow VDS: the root
+   now has input cascodes and one output cascode per unit; vbias comes from a unit whose drain is
+   held at the X level; ratios are series stacks of identical NMOS or PMOS (L scales within 4%).
+9. **The source's 1 GOhm takes 2-8% of iref** with the pin at two NMOS VGS; a third cascode lost
+   more than it mended at ff, and was dropped.
+10. **Long NMOS leak more here** (w=0.15u l=1u: ~3 nA off at ff 70 C, l=0.13u: ~0.17 nA). Off NMOS
+    switches and pd clamps are minimum length; PMOS switches are long.
+11. **A wire load on a deleted net** made the block bench's operating point fail silently; removed.
+12. **vref_g fed for a w=2u l=2u core gave the real core (0.15u/8u) 5.7 nA** (block bench, tt); the
+    feed was raised to Iu/4: 7.8 nA (tt), 7.6 (ss), 8.5 (ff).
+
+## Clock generator
+
+13. **Long NMOS in the delay stages drew 1.9 nA static at tt** (off current grows with L here). Fix:
+    minimum NMOS, delay and current limit from long PMOS (0.15u/1.5u); 0.25 nA static at tt.
+14. **The first sizing gave phi1e only 0.82 ns ahead of phi1 at ff.** Two stages more in the early
+    chain and in each feedback chain: 1.66 ns (ff, block bench).
+15. **False non-overlap figures (0.02 ns) from coarse steps at the edges** with default tolerances:
+    the block bench uses method=gear, reltol=1e-4, and one trig/targ measure per interval.
+16. **The clock generator's operating point fails** (gmin and source stepping): the benches give
+    `.nodeset` on phi1, phi1e, phi2 for the state they start in.
+
+## Benches
+
+17. **The hold-state operating point does not converge**: H floats on CH in hold. stb_cmfb gives
+    every node a 1 TOhm shunt (at most 1.3 pA; see the deck). The transient benches start with the
+    clock high (sampling), where H is joined to X.
+18. **A bench's `.param mode` overrode the row's `at = {mode}`**: decks of rows with `at` leave mode
+    to the sign-off.
