@@ -45,9 +45,17 @@ Iinn 0 sn PWL(
 set num_threads=1
 run
 .include benches/guard.inc
+* The full-scale step (second design review): how close X comes to a rail, in either phase
+* (the load is a copy of the cell sampling, so the held step into it is the same case).
 let xdm = v(xip.xcore.xp) - v(xip.xcore.xn)
 let xdm_peak = 1000*vecmax(abs(xdm))
 echo "xdm_peak_mv = $&xdm_peak"
+let x_lo = vecmin(v(xip.xcore.xp))
+let x_lo2 = vecmin(v(xip.xcore.xn))
+let x_hi = vecmin(v(vdd) - v(xip.xcore.xp))
+let x_hi2 = vecmin(v(vdd) - v(xip.xcore.xn))
+let x_margin_mv = 1000*min(min(x_lo, x_lo2), min(x_hi, x_hi2))
+echo "x_margin_mv = $&x_margin_mv"
 let vclk = v(clk)
 let iod = vamp#branch - vamn#branch
 let iin = vinp#branch - vinn#branch

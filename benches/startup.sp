@@ -1,6 +1,6 @@
 Abbisa startup: both CM loops and the held level after a supply ramp, a power-down exit and a mode flip
 * Hand-written bench, both modes (mode from the row's 'at'). 20 kHz clock throughout; +20 nA / -20 nA
-* DC input, so the held Iod is -40 nA. Events: vdd ramps 0 -> vdd in 10 us from t = 0; pd is 1 from
+* DC input (from 0.1 ms), so the held Iod is -40 nA. Events: vdd ramps 0 -> vdd in 10 us from t = 0; pd is 1 from
 * 1.5 ms to 2 ms (exit at 2 ms, F6: nodes start from the pd clamps); mode flips at 4 ms; end 6 ms.
 * Record startup.dat: time, clock pin, Iod, Iin, and the two CM errors, gcm = CM(G) - vref_g and
 * xcm = CM(X) - vref_x. measure.settle prints settle_us, the worst time after an event until both
@@ -16,8 +16,11 @@ Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})
 Rclk clks clk 10k
 .include spice/abbisa.spice
 Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
-Iinp 0 sp 20n
-Iinn 0 sn -20n
+* The input sources come up after the supply, as the stage that feeds the cell would: 0 -> +-20 nA from
+* 100 us to 110 us. (Applied from t = 0, an ideal current into the unpowered cell drove inp 2.3 V above
+* vdd during the ramp, and the node guard voided the run.)
+Iinp 0 sp PWL(0 0 100u 0 110u 20n)
+Iinn 0 sn PWL(0 0 100u 0 110u -20n)
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn)
 + v(xip.vref_g) v(xip.vref_x) vamp#branch vamn#branch vinp#branch vinn#branch
 .tran 50n 6.001m

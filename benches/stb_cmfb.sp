@@ -56,6 +56,10 @@ foreach st 1 0
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  let g_peak = vecmax(tdb)
+  if g_peak < 0
+    echo "error: CMFB_G loop gain never reaches 1 (clkv=$st, peak $&g_peak dB): no crossover, no margin"
+  end
   meas ac g_ugf when tdb=0 fall=1
   meas ac g_ph find tph at=g_ugf
   let pm_g[k] = 180 + g_ph
@@ -85,10 +89,19 @@ let tv = {$p_v}.tv
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let x_peak = vecmax(tdb)
+if x_peak < 0
+  echo "error: CMFB_X loop gain never reaches 1 (peak $&x_peak dB): no crossover, no margin"
+end
 meas ac x_ugf when tdb=0 fall=1
 meas ac x_ph find tph at=x_ugf
 let pm_x_deg = 180 + x_ph
 echo "CMFB_X crossover $&x_ugf Hz"
 echo "pm_x_deg = $&pm_x_deg"
+* the CM loops' static errors at the sampling-state operating point (printed, not a figure)
+op
+let e_g = 1000*((v(gp) + v(gn))/2 - v(vref_g))
+let e_x = 1000*((v(xcore.xp) + v(xcore.xn))/2 - v(vref_x))
+echo "operating point, sampling: G CM less vref_g $&e_g mV, X CM less vref_x $&e_x mV"
 .endc
 .end

@@ -8,5 +8,5 @@ Xgm1 vdd vss hp hn gp gn vbp vbias vbn2 pd abbisa_gm1
 Xgm2 vdd vss gp2 gn2 xp xn vbx2 vbias abbisa_gm2
 Xcmg vdd vss gp gn vref_g vbp vbn abbisa_cmfb_g
 Xcmx vdd vss xp xn vref_x vbp vbx phi2 abbisa_cmfb_x
-Xsw vss inp inn xp xn hp hn gp gn outp outn phi1 phi1e phi2 vbr abbisa_swcap
+Xsw vss inp inn xp xn hp hn gp gn outp outn phi1 phi1e phi2 vbr pd abbisa_swcap
 .ends

@@ -2,7 +2,7 @@
 * The corner header supplies the models, .temp, .param vdd and the cell abbisa_bias.
 * iref: 5 nA hung from the block's own vdd source into the pin, 1 GOhm || 50 fF to vss.
 * Each output is loaded by what it drives: a unit PMOS source on vbp (drain at vdd/2); a unit
-* NMOS sink on vbias and a Gm2 core device (w=0.15u l=16u, as in abbisa_gm2) on vref_g, both with
+* NMOS sink on vbias and a Gm2 core device (w=0.15u l=8u, as in abbisa_gm2) on vref_g, both with
 * the drain at the X level (vref_x), where Gm2 uses them; two Rz devices (w=2u l=4u, bulk vss)
 * on vbr with their ends at vref_x, one measured by a +-5 mV DC test; ~10 fF of gates on vref_x.
 * gm1_us and rz_gm1 come from a copy of Gm1's input pair (inputs at vref_x, tail of 12 units on
@@ -35,7 +35,7 @@ XLn dn vbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
 En en 0 vref_x 0 1
 Vin en dn 0
 * Gm2 core device at vref_g, drain at the X level (vref_x)
-XLg dg vref_g 0 0 sg13_lv_nmos w=0.15u l=16u ng=1
+XLg dg vref_g 0 0 sg13_lv_nmos w=0.15u l=8u ng=1
 Eg eg 0 vref_x 0 1
 Vig eg dg 0
 Cg vref_g 0 10f

@@ -4,7 +4,7 @@
 * ~20% from VDS = VGS to the X level (~50% at ff 70 C, where VGS ~ 0.05 V); W ratios miss by up to 30%,
 * L ratios by several times. So two cascodes hold the root's units at one VDS, the vbias reference is
 * one unit with its drain at the X level, and ratios are series stacks or PMOS (L-scaled within 4%).
-* vref_g: 6 Gm2 core devices (w=0.15u l=16u) in series at Iu/4: the core, drain at X, takes 7.5 nA at tt.
+* vref_g: 6 Gm2 core devices (w=0.15u l=8u) in series at Iu/4: the core, drain at X, takes 7.5 nA at tt.
 * vbr: 6 Rz devices (w=2u l=4u) in series at Ir = Iu/2 from vref_x: Rz = UT/(6*Ir) in weak inversion.
 * vref_x: PMOS diodes to vss at Ir, 1 leg in mode 0, 10 in mode 1: the same density in both modes.
 * Logic: own inverters. Off NMOS switches are minimum size (least off current here), PMOS switches long.
@@ -50,13 +50,13 @@ XM36 nd4 vbias nd5 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink
 XM37 nd5 vbias nd6 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 6 of 8
 XM38 nd6 vbias nd7 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 7 of 8
 XM39 nd7 vbias vss vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 8 of 8
-XM40 vref_g vbp vdd vdd sg13_lv_pmos w=1u l=16u ng=1      ; vref_g feed, Iu/4: set so that a core device with its drain at X carries 7.5 nA at tt (block bench)
-XM41 vref_g vref_g ng1 vss sg13_lv_nmos w=0.15u l=16u ng=1 ; vref_g diode, Gm2 core device 1 of 6 in series: the core's W and L, stacked: the core at 7.5 nA
-XM42 ng1 vref_g ng2 vss sg13_lv_nmos w=0.15u l=16u ng=1       ; vref_g diode, core device 2 of 6 (the core's W and L: NMOS W or L ratios miss here)
-XM43 ng2 vref_g ng3 vss sg13_lv_nmos w=0.15u l=16u ng=1       ; vref_g diode, core device 3 of 6
-XM44 ng3 vref_g ng4 vss sg13_lv_nmos w=0.15u l=16u ng=1       ; vref_g diode, core device 4 of 6
-XM45 ng4 vref_g ng5 vss sg13_lv_nmos w=0.15u l=16u ng=1       ; vref_g diode, core device 5 of 6
-XM46 ng5 vref_g vss vss sg13_lv_nmos w=0.15u l=16u ng=1       ; vref_g diode, core device 6 of 6
+XM40 vref_g vbp vdd vdd sg13_lv_pmos w=1u l=13u ng=1      ; vref_g feed, ~Iu/3.3: a core device with its drain at X carries ~9.5 nA at tt (Iq ~19 nA, x ~2.1; block bench)
+XM41 vref_g vref_g ng1 vss sg13_lv_nmos w=0.15u l=8u ng=1 ; vref_g diode, Gm2 core device 1 of 6 in series: the core's W and L, stacked: the core at 7.5 nA
+XM42 ng1 vref_g ng2 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 2 of 6 (the core's W and L: NMOS W or L ratios miss here)
+XM43 ng2 vref_g ng3 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 3 of 6
+XM44 ng3 vref_g ng4 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 4 of 6
+XM45 ng4 vref_g ng5 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 5 of 6
+XM46 ng5 vref_g vss vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 6 of 6
 XM47 ph3 vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbr feed, upper unit of a half copy: Ir = Iu/2
 XM48 vbr vbp ph3 vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbr feed, lower unit of the half copy
 XM49 vbr vbr nr1 vss sg13_lv_nmos w=2u l=4u ng=1          ; vbr replica, Rz device 1 of 6 in series: 6 x Ir = 15 nA gives Rz = UT/15 nA ~ 1.7 MOhm

@@ -10,7 +10,7 @@ XM6 vbn vref_g tb tb sg13_lv_pmos w=0.5u l=4u ng=1 ; reference side into the vbn
 XM7 vbn vbn s1 vss sg13_lv_nmos w=0.5u l=4u ng=1   ; diode, top of a stack of four: same W and L as Gm1's moved load, so the ratio holds over corners
 XM8 s1 vbn s2 vss sg13_lv_nmos w=0.5u l=4u ng=1    ; diode stack, 2 of 4
 XM9 s2 vbn s3 vss sg13_lv_nmos w=0.5u l=4u ng=1    ; diode stack, 3 of 4
-XM10 s3 vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1  ; diode stack, 4 of 4: 2.5 nA here gives ~5 nA in Gm1's moved load (a stack of 2)
+XM10 s3 vbn vss vss sg13_lv_nmos w=0.5u l=4u ng=1  ; diode stack, 4 of 4: 2.5 nA here gives ~7 nA in Gm1's moved load (a stack of 2, 1.5x wider)
 Cw1 ta vss 1f                                      ; estimated wire load
 Cw2 tb vss 1f                                      ; estimated wire load
 Cw3 vbn vss 1f                                     ; estimated wire load

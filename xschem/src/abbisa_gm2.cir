@@ -3,16 +3,16 @@
 * The core quiescent current is fixed by the G common mode (CMFB_G), never by vbx (R3).
 * vbx moves only the matched CM pair (XM9, XM10) against fixed unit sinks (XM11, XM12).
 .subckt abbisa_gm2 vdd vss gp gn xp xn vbx vbias
-XM1 ap gp vss vss sg13_lv_nmos w=0.15u l=16u ng=1  ; core, gp -> mirrored into xp; W/L 1/107 keeps the G CM at 0.11 V at ff 70 C (Gm1 load headroom; 1/53 left CMFB_G no loop gain there)
-XM2 xp gn vss vss sg13_lv_nmos w=0.15u l=16u ng=1  ; core, gn sinks from xp; matched to XM1
-XM3 an gn vss vss sg13_lv_nmos w=0.15u l=16u ng=1  ; core, gn -> mirrored into xn
-XM4 xn gp vss vss sg13_lv_nmos w=0.15u l=16u ng=1  ; core, gp sinks from xn
-XM5 ap ap vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror diode; small gate keeps the mirror pole ~4 MHz at 7.5 nA, far above the loop's 0.5 MHz
-XM6 xp ap vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror output into xp, 1:1
-XM7 an an vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror diode, other side
-XM8 xn an vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1    ; mirror output into xn
-XM9 xp vbx vdd vdd sg13_lv_pmos w=1u l=4u ng=1     ; CM pair source, unit size (5 nA nominal), moved by CMFB_X only
-XM10 xn vbx vdd vdd sg13_lv_pmos w=1u l=4u ng=1    ; CM pair source, matched to XM9
+XM1 ap gp vss vss sg13_lv_nmos w=0.15u l=8u ng=1  ; core, gp -> mirrored into xp; W/L 1/53: G CM 0.08-0.27 V over corners; weak inversion to ~3x Iq (1/107 raised G at ff but cost 16 dB of THD at tt)
+XM2 xp gn vss vss sg13_lv_nmos w=0.15u l=8u ng=1  ; core, gn sinks from xp; matched to XM1
+XM3 an gn vss vss sg13_lv_nmos w=0.15u l=8u ng=1  ; core, gn -> mirrored into xn
+XM4 xn gp vss vss sg13_lv_nmos w=0.15u l=8u ng=1  ; core, gp sinks from xn
+XM5 ap ap vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1    ; mirror diode; small gate keeps the mirror pole well above the loop's 0.5 MHz also at the low-current side (l=2u: 0.45 dB more HD3 at ss)
+XM6 xp ap vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1    ; mirror output into xp, 1:1
+XM7 an an vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1    ; mirror diode, other side
+XM8 xn an vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1    ; mirror output into xn
+XM9 xp vbx vdd vdd sg13_lv_pmos w=0.65u l=4u ng=1  ; CM pair source, ~3.3 nA at CMFB_X's balance: what X needs at tt (1u left X 25 mV high); moved by CMFB_X only
+XM10 xn vbx vdd vdd sg13_lv_pmos w=0.65u l=4u ng=1 ; CM pair source, matched to XM9
 XM11 xp vbias vss vss sg13_lv_nmos w=1u l=4u ng=1  ; fixed unit sink 5 nA: gives the CM pair a +-5 nA range at X
 XM12 xn vbias vss vss sg13_lv_nmos w=1u l=4u ng=1  ; fixed unit sink, matched to XM11
 Cw1 ap vss 1f                                      ; estimated wire load
