@@ -40,6 +40,18 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
 7. **G common mode 0.02-0.03 V at ff 70 C** for a core device w=2u l=2u at 7.5 nA (scratch DC),
    which leaves Gm1's NMOS loads no VDS. Fix: the core is 0.15u/8u (VGS at 7.5 nA: 0.16 V tt,
    0.24 V ss, 0.07 V ff); vref_g comes from six such devices in series (bias block).
+8b. **CMFB_G had no loop gain at ff, mode 0** (|T| 0.94 at DC, stb_cmfb): G CM ~0.09 V leaves
+   Gm1's loads near triode at 70 C. A core of 0.15u/16u raised G (0.11 V) and mended it, but
+   moved the core into moderate inversion at the peaks: thd20k fell to -51.3 dBc at tt (from
+   -67.6 with 0.15u/8u, sign-off run and trial run). Kept 0.15u/8u and raised Iq to ~19 nA
+   (vref_g feed Iu/3.3; block bench: core 9.5 nA tt, 9.4 ss, 10.3 ff), which lifts G at ff
+   enough for a crossover (stb_cmfb ff mode 0: 157 deg); the moved load went from 2x to 3x.
+8c. **thd20k -54.5 dBc at ss** (limit -55) with 0.5u/2u PMOS mirrors in Gm2: the mirror pole
+   is slow on the low-current side of the class-AB pair. 0.5u/1u gave -54.96 dBc (trial run,
+   ss); with Iq ~19 nA see the sign-off run.
+8d. **X CM 25 mV above vref_x at tt** (stb_cmfb operating point): at CMFB_X's balance the CM
+   pair gave more than X needs. CM pair 0.65u/4u instead of 1u/4u: +6 mV (tt), -4 mV (ss),
+   +31 mV (ff, mode 0).
 
 ## Bias
 
@@ -65,6 +77,22 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
 16. **The clock generator's operating point fails** (gmin and source stepping): the benches give
     `.nodeset` on phi1, phi1e, phi2 for the state they start in.
 
+## Sampling loop
+
+19. **Full-scale step (second review of the plan): X ran toward a rail at ss.** With a 60 nA Gm1
+    tail, the +40 -> -40 nA step in func drove X+ to 55 mV below vdd and inn to 1.6 mV below vdd
+    at ss (func, sign-off sim, ss; X DM peak 674 mV); the run settled but had no margin. Gm1 can
+    sink only half its tail per side while CH couples X's rise into G. Fix: tail 75 nA (X DM peak
+    206 mV at ss in a trial run); the project row x_step_margin (func) holds X 100 mV from either
+    rail. An adaptive (class-AB) tail was tried in scratch and not kept (note 4).
+20. **Loop crossed at its high poles at full scale (stb: 39 deg at tt, +-40 nA, Rz ~1.6 MOhm).**
+    Above the Rz-CH zero the loop gain flattens at about gm2*Rz, which exceeded 1 at full
+    scale. Rz ~0.8 MOhm (5u/4u): stb 59-99 deg at zero input and 53-97 deg at full scale.
+21. **Droop 0.46 nA at ff** (limit 0.4; sign-off run): Iod still rang at 1 us after the hold
+    began (1.5 MHz, the load's loop taking the 80 nA step), so Iod(t_h+1 us) was off by ~0.6 nA;
+    the leakage droop itself was ~0.21 nA. With the 0.15u/8u core and the 3x moved load the
+    ringing is gone by 1 us: 0.207 nA (droop, ff).
+
 ## Benches
 
 17. **The hold-state operating point does not converge**: H floats on CH in hold. stb_cmfb gives
@@ -72,3 +100,16 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     clock high (sampling), where H is joined to X.
 18. **A bench's `.param mode` overrode the row's `at = {mode}`**: decks of rows with `at` leave mode
     to the sign-off.
+22. **startup: inp 2.3-3.0 V above vdd** (node guard, startup at tt): an ideal 20 nA source into
+    the unpowered cell charges the 20 fF input during the 10 us ramp, and in power-down nothing
+    sank the input. Fixes: S4 also closes in power-down (an NMOS on pd beside S4; abbisa_swcap
+    has a pd port); the bench applies the input from 0.1 ms, after the supply, as its stage would.
+24. **startup: inp 3.5 V at the power-down exit** (startup at tt, scratch rerun to 2.4 ms with
+    the node voltages written out: inp-vdd peaks 2.30 V at 2.020 ms, inn -0.136 V at 2.012 ms).
+    When pd falls, the S4 twin opens and the next sampling phase sends the 40 nA input into X,
+    but the bias (vref_x slowest, ~0.2 ms) and so Gm2 are not back yet: nothing sinks the input
+    for ~10 us. Open: S4's twin must hold the inputs joined until the bias is back (a ready
+    signal from abbisa_bias), or the bias must restart within a few microseconds. The startup
+    row stays open until then.
+23. **Control-block arithmetic on .param values** (`from={10*tper}` in a meas) is not evaluated
+    in ngspice's .control: power and offset write their windows in us.
