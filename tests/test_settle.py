@@ -1,4 +1,4 @@
-"""Tests of measure.settle (bench startup) on the generated records in tests/cases/."""
+"""Tests of measure.settle (bench startup) on the generated records in tests/cases/settle/."""
 import subprocess
 import sys
 from pathlib import Path
@@ -6,14 +6,14 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+CASES = ROOT / "tests" / "cases" / "settle"
 ARGS = ["--fs", "20000", "--windows", "0:0.5e-3,0.6e-3:1.0e-3,1.0e-3:1.5e-3",
         "--target=-40e-9", "--tol", "0.01", "--cm-tol", "0.01"]
 
 
 def settle(case, *extra, args=ARGS):
     return subprocess.run([sys.executable, "-m", "measure.settle", "--record",
-                           str(CASES / f"settle_{case}.txt"), *args, *extra],
+                           str(CASES / f"{case}.txt"), *args, *extra],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
