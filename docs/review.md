@@ -7,7 +7,7 @@ their run.
 
 | Finding | Shown by | Figure | State |
 |---|---|---|---|
-| F1 input has nowhere to go in hold | S4 in abbisa_swcap (and, in power-down, its pd twin); node guard `benches/guard.inc` in func, thd20k, thd200k, power, offset, droop, startup (voids the run if inp, inn, X or G leave 0..vdd); planted fault `faults/no_s4.patch` (S4 left out), which must fail function_tt | func, thd20k: guard lines in each run's log, no node left the rails; the fault's figure in the sign-off run's faults check | shown at tt, ss, ff |
+| F1 input has nowhere to go in hold | S4 in abbisa_swcap (and, in power-down, its pd twin); node guard `benches/guard.inc` in func, thd20k, thd200k, power, offset, droop, startup (voids the run if inp, inn, X or G leave 0..vdd); S4 left out in a copy (at tt) voids func through the guard: inp 1.94 V above vdd (not a [[fault]]: a voided run is an error, not a catch; pending) | func, thd20k: guard lines in each run's log; no node left the rails at tt and ss; at ff G+ dips 1.2 mV below vss in func (pending) | shown at tt, ss, ff |
 | F2 Miller polarity | Gm1 inverting per side (PMOS pair, G = drain), Gm2 non-inverting (gp into xp through the mirror); func holds levels of both signs | func tt: +40 nA level held -79.93 nA, -40 nA held +79.93 nA (sign-off run) | shown; the hold-phase G waveform plot is not made yet (pending) |
 | F3 stability near full scale | stb at idc = 0 (locked row pm_loop) and at +-full scale (project stretch row pm_loop_fs), both modes, every corner; Rz ~1/gm1 (design note 20) | sign-off run: pm_loop and pm_loop_fs rows | shown |
 | F4 CM loops fight over X; CMFB_G changes with phase | CMFB_X drives vbx only while phi2 is low and holds it on a 25 fF cap in hold; vbx moves only the CM pair; stb_cmfb reports CMFB_G's worse state (sampling, hold); offset with 30 mismatch samples and the self-copy load | sign-off run: pm_cmfb_g, pm_cmfb_x, offset | shown |
