@@ -42,7 +42,7 @@ def main():
     times = bench_times(ROOT / a.run / "spec")
     text = (f"From {a.note}. Every figure is from the **schematic** netlists (xschem, in "
             f"ngspice 45; no block is drawn yet), at the corners tt (1.2 V, 27 C), ss (1.08 V, "
-            f"0 C) and ff (1.32 V, 70 C); 'not measured' rows have no bench yet. What is unmet "
+            f"0 C) and ff (1.32 V, 70 C). A row 'not measured' gave no value: it has no bench yet, or a run was voided by the node guard. What is unmet "
             f"stands in `signoff/pending`.\n\n{rows}\n\n"
             f"Simulation time of each bench in that run (F8), from each run folder's deck and log "
             f"file times:\n\n{times}")
