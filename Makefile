@@ -7,7 +7,7 @@ CONFIG := signoff/abbisa.toml
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all schematics netlist sim test pytest signoff pending clean
+.PHONY: all schematics netlist sim test pytest clean
 
 all: netlist
 

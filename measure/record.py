@@ -47,6 +47,7 @@ class Record:
     vclk: np.ndarray
     iod: np.ndarray
     iin: np.ndarray
+    extra: dict = None       # further columns asked for by name (read_record's extra)
 
 
 @dataclass
@@ -65,7 +66,7 @@ def record_path(name):
     return path
 
 
-def read_record(name):
+def read_record(name, extra=()):
     path = record_path(name)
     try:
         text = path.read_text(encoding="ascii")
@@ -73,10 +74,10 @@ def read_record(name):
         raise MeasureError(f"record not found: {path}") from None
     except (OSError, UnicodeDecodeError) as exc:
         raise MeasureError(f"record not readable: {path}: {exc}") from None
-    return parse_record(text, str(path))
+    return parse_record(text, str(path), extra)
 
 
-def parse_record(text, source="record"):
+def parse_record(text, source="record", extra=()):
     lines = text.rstrip().split("\n")
     first = 0
     while first < len(lines) and lines[first].startswith("#"):
@@ -86,7 +87,7 @@ def parse_record(text, source="record"):
     names = lines[first].split()
     if len(set(names)) != len(names):
         raise MeasureError(f"{source}: a vector name appears twice: {' '.join(names)}")
-    missing = [c for c in COLUMNS if c not in names]
+    missing = [c for c in (*COLUMNS, *extra) if c not in names]
     if missing:
         raise MeasureError(f"{source}: missing column {', '.join(missing)} "
                            f"(found {' '.join(names)})")
@@ -114,7 +115,8 @@ def parse_record(text, source="record"):
     if (steps <= 0).any():
         k = int(np.argmax(steps <= 0))
         raise MeasureError(f"{source}: time does not increase at line {first + 3 + k}")
-    return Record(source, col["time"], col["vclk"], col["iod"], col["iin"])
+    more = {n: data[:, names.index(n)] for n in extra}
+    return Record(source, col["time"], col["vclk"], col["iod"], col["iin"], more)
 
 
 def crossings(t, v, level):

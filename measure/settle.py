@@ -17,26 +17,11 @@ is printed, so the row fails (F6: never settled gives no value).
 
 Prints `settle_us = ...` (the worst window) and one plain line per window.
 """
-import numpy as np
 
-from measure.record import (MeasureError, Parser, clock_edges, hold_phases, positive,
-                            read_record, record_path, run, window_mean, HELD_SHARE)
+from measure.record import (MeasureError, Parser, check_grid, clock_edges, hold_phases,
+                            positive, read_record, run, window_mean, HELD_SHARE)
 
 MIN_GOOD = 3            # phases in a row that must be good at the end of a window
-
-
-def read_cm(name, rec):
-    """The gcm and xcm columns of the record (read_record has checked the rest)."""
-    lines = record_path(name).read_text(encoding="ascii").rstrip().split("\n")
-    first = 0
-    while lines[first].startswith("#"):
-        first += 1
-    names = lines[first].split()
-    for col in ("gcm", "xcm"):
-        if col not in names:
-            raise MeasureError(f"{rec.source}: missing column {col} (found {' '.join(names)})")
-    data = np.array([[float(f) for f in line.split()] for line in lines[first + 1:]])
-    return data[:, names.index("gcm")], data[:, names.index("xcm")]
 
 
 def parse_windows(text):
@@ -52,9 +37,9 @@ def parse_windows(text):
     return windows
 
 
-def judge_phases(rec, gcm, xcm, target, tol, cm_tol):
+def judge_phases(rec, clock, target, tol, cm_tol):
     """(start, end, good) for each complete hold phase, with its sampling phase before."""
-    clock = clock_edges(rec)
+    gcm, xcm = rec.extra["gcm"], rec.extra["xcm"]
     out = []
     for tf, tr in hold_phases(clock):
         before = clock.rising[clock.rising < tf]
@@ -103,14 +88,10 @@ def main_lines(argv=None):
     if a.target == 0:
         raise MeasureError("arguments: --target must not be zero")
     windows = parse_windows(a.windows)
-    rec = read_record(a.record)
-    gcm, xcm = read_cm(a.record, rec)
-    phases = judge_phases(rec, gcm, xcm, a.target, a.tol, a.cm_tol)
-    # the clock must run at fs: each window's periods are checked against 1/fs
-    for t0, t1, _ in phases:
-        if abs((t1 - t0) * a.fs - 1.0) > 0.01:
-            raise MeasureError(f"clock grid: the period ending at {t1:.9g} s lasts "
-                               f"{(t1 - t0) * 1e6:.4g} us, 1/fs is {1e6 / a.fs:.4g} us")
+    rec = read_record(a.record, extra=("gcm", "xcm"))
+    clock = clock_edges(rec)
+    check_grid(clock, a.fs)
+    phases = judge_phases(rec, clock, a.target, a.tol, a.cm_tol)
     times = settle_times(phases, windows)
     lines = [f"settle_us = {max(times) * 1e6:.3f}"]
     for (event, end), t in zip(windows, times):
