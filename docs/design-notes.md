@@ -16,7 +16,7 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
    with large load gates). Fix: each Gm1 load is a fixed part on vbias (4 unit fingers, ~24 nA) and
    a part that CMFB_G moves (a stack of two 0.5u/4u devices, 2x its diode, ~5 nA). stb_cmfb, tt:
    72 deg (mode 1) and 86 deg (mode 0).
-3. **Fixed load sized by the unit ratio sank 28.6 nA, not 20 nA (4 units, G at 0.095 V, tt).** A
+3. **Fixed load sized by the unit ratio sank 28.6 nA, not 20 nA (4 units, G at 0.095 V, tt; scratch operating point of stb_cmfb's deck).** A
    weak-inversion NMOS unit's current depends on VDS (~20% more at the X level than as a diode,
    ~50% at ff 70 C), and W ratios miss by up to 30%. Fix: fixed loads trimmed to 3 + 1 unit
    fingers, which centres CMFB_G's range at tt (G CM 13 mV above vref_g).
@@ -58,9 +58,9 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
 8. **Units 54% high at first (block bench).** NMOS mirrors in weak inversion follow VDS: the root
    now has input cascodes and one output cascode per unit; vbias comes from a unit whose drain is
    held at the X level; ratios are series stacks of identical NMOS or PMOS (L scales within 4%).
-9. **The source's 1 GOhm takes 2-8% of iref** with the pin at two NMOS VGS; a third cascode lost
+9. **The source's 1 GOhm takes 2-8% of iref** with the pin at two NMOS VGS (block bench); a third cascode lost
    more than it mended at ff, and was dropped.
-10. **Long NMOS leak more here** (w=0.15u l=1u: ~3 nA off at ff 70 C, l=0.13u: ~0.17 nA). Off NMOS
+10. **Long NMOS leak more here** (w=0.15u l=1u: ~3 nA off at ff 70 C, l=0.13u: ~0.17 nA; scratch DC). Off NMOS
     switches and pd clamps are minimum length; PMOS switches are long.
 11. **A wire load on a deleted net** made the block bench's operating point fail silently; removed.
 12. **vref_g fed for a w=2u l=2u core gave the real core (0.15u/8u) 5.7 nA** (block bench, tt); the
@@ -68,8 +68,8 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
 
 ## Clock generator
 
-13. **Long NMOS in the delay stages drew 1.9 nA static at tt** (off current grows with L here). Fix:
-    minimum NMOS, delay and current limit from long PMOS (0.15u/1.5u); 0.25 nA static at tt.
+13. **Long NMOS in the delay stages drew 1.9 nA static at tt** (block bench; off current grows with L here). Fix:
+    minimum NMOS, delay and current limit from long PMOS (0.15u/1.5u); 0.25 nA static at tt (block bench).
 14. **The first sizing gave phi1e only 0.82 ns ahead of phi1 at ff.** Two stages more in the early
     chain and in each feedback chain: 1.66 ns (ff, block bench).
 15. **False non-overlap figures (0.02 ns) from coarse steps at the edges** with default tolerances:
