@@ -7,7 +7,7 @@ CONFIG := signoff/abbisa.toml
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all schematics netlist sim test pytest clean
+.PHONY: all schematics netlist layout sim test pytest clean
 
 all: netlist
 
@@ -24,6 +24,17 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/xschemrc
 	  --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' -o $(CURDIR)/$(NETDIR) $(CURDIR)/$< >xschem_$*.log 2>&1
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "error: no netlist for $*"; cat $(NETDIR)/xschem_$*.log; exit 1; }
 
+# The core's leaves in Magic, from layout/core.tcl (LAYOUT_CELLS narrows the list, LAYOUT_DIR moves the output).
+CORE_LEAVES := abbisa_swcap abbisa_gm1 abbisa_gm2 abbisa_cmfb_g abbisa_cmfb_x
+LAYOUT_DIR ?= build/layout
+LAYOUT_CELLS ?= $(CORE_LEAVES)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	@mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && LAYOUT_CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/core.tcl >magic.log 2>&1 || { cat magic.log; exit 1; }
+	@for c in $(LAYOUT_CELLS); do test -s $(LAYOUT_DIR)/$$c.mag || { echo "error: no layout for $$c"; cat $(LAYOUT_DIR)/magic.log; exit 1; }; done
+
 # One bench at one corner while designing: make sim BENCH=func CORNER=tt
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -31,8 +42,8 @@ sim: netlist
 pytest:
 	python3 -m pytest -q tests
 
-# The project's test command (README): netlists from source, pytest, the sign-off on every configuration.
-test: netlist pytest
+# The project's test command (README): netlists and layouts from source, pytest, the sign-off on every configuration.
+test: netlist layout pytest
 	@rc=0; for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$rc

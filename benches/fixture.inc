@@ -25,6 +25,6 @@ VddL vddl 0 {vdd}
 IrefL vddl irefl 5n
 RrefL vddl irefl 1G
 CrefL vddl irefl 50f
-XbiasL vddl 0 irefl modep 0 vbpl vbiasl vbrl vrefgl vrefxl abbisa_bias
+XbiasL vddl 0 irefl modep 0 vbpl vbiasl vbrl vrefgl vrefxl vsl pdil abbisa_bias
 XL vddl 0 lp ln lp ln vddl vddl 0 vbpl vbiasl vbrl vrefgl vrefxl
-+ gpl gnl gpl gnl vbnl vbnl vbxl vbxl 0 abbisa_core
++ gpl gnl gpl gnl vbnl vbnl vbxl vbxl 0 vsl modep 0 abbisa_core

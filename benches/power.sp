@@ -1,7 +1,8 @@
 Abbisa power: supply power at 20 kS/s with the 40 nA tone, reference current and clock generator included
 * Hand-written bench: thd20k's stimulus. The IP's vdd source feeds only the IP and iref (F9); the load,
-* the inputs and the clock have sources of their own. power_nw = -vdd * mean(i(Vdd)) over the 64 samples
-* (10 to 74 periods at 20 kHz: 0.5 to 3.7 ms).
+* the inputs and the clock have sources of their own. power_nw = -vdd * mean(i(Vdd)) over 32 clock
+* periods after the 10 that settle (0.5 to 2.1 ms). The supply current of the class-AB cell follows |I|,
+* whose period is half the tone's (6.4 clock periods), so 32 clock periods hold five of those exactly.
 .param fs=20e3 mode=0 amp=40n fin={5/64*fs}
 .include benches/fixture.inc
 * The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
@@ -18,13 +19,13 @@ Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
 Iinp 0 sp SIN(0 {amp} {fin})
 Iinn 0 sn SIN(0 {-amp} {fin})
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vdd#branch
-.tran 20n {74*tper}
+.tran 20n {42*tper}
 .control
 set num_threads=1
 run
 .include benches/guard.inc
-meas tran p_idd avg vdd#branch from=500u to=3.7m
-meas tran p_vdd avg v(vdd) from=500u to=3.7m
+meas tran p_idd avg vdd#branch from=500u to=2.1m
+meas tran p_vdd avg v(vdd) from=500u to=2.1m
 let power_nw = -p_vdd*p_idd*1e9
 echo "power_nw = $&power_nw"
 .endc

@@ -1,7 +1,7 @@
 Abbisa startup: both CM loops and the held level after a supply ramp, a power-down exit and a mode flip
 * Hand-written bench, both modes (mode from the row's 'at'). 20 kHz clock throughout; +20 nA / -20 nA
 * DC input (from 0.1 ms), so the held Iod is -40 nA. Events: vdd ramps 0 -> vdd in 10 us from t = 0; pd is 1 from
-* 1.5 ms to 2 ms (exit at 2 ms, F6: nodes start from the pd clamps); mode flips at 4 ms; end 6 ms.
+* 1.0 ms to 1.2 ms (exit at 1.2 ms, F6: nodes start from the pd clamps); mode flips at 2.2 ms; end 3.2 ms.
 * Record startup.dat: time, clock pin, Iod, Iin, and the two CM errors, gcm = CM(G) - vref_g and
 * xcm = CM(X) - vref_x. measure.settle prints settle_us, the worst time after an event until both
 * CM errors stay within +-10 mV and the held Iod within 1% of -40 nA; none if never.
@@ -9,8 +9,8 @@ Abbisa startup: both CM loops and the held level after a supply ramp, a power-do
 .include benches/fixture.inc
 * The IP's supply, ramped, feeds the IP and iref only; mode and pd on sources of their own.
 Vdd vdd 0 PWL(0 0 10u {vdd})
-Vmode modep 0 PWL(0 {mode*vdd} 4m {mode*vdd} {4m+10n} {(1-mode)*vdd})
-Vpd pdp 0 PWL(0 0 1.5m 0 {1.5m+10n} {vdd} 2m {vdd} {2m+10n} 0)
+Vmode modep 0 PWL(0 {mode*vdd} 2.2m {mode*vdd} {2.2m+10n} {(1-mode)*vdd})
+Vpd pdp 0 PWL(0 0 1.0m 0 {1.0m+10n} {vdd} 1.2m {vdd} {1.2m+10n} 0)
 * Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling.
 Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})
 Rclk clks clk 10k
@@ -23,7 +23,7 @@ Iinp 0 sp PWL(0 0 100u 0 110u 20n)
 Iinn 0 sn PWL(0 0 100u 0 110u -20n)
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn)
 + v(xip.vref_g) v(xip.vref_x) vamp#branch vamn#branch vinp#branch vinn#branch
-.tran 50n 6.001m
+.tran 50n 3.201m
 .control
 set num_threads=1
 run

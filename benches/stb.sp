@@ -19,11 +19,14 @@ Vpd pdp 0 0
 * Clock held high (sampling state) on its own source, through 10 kOhm
 Vclks clks 0 {vdd}
 Rclk clks clk 10k
-Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x abbisa_bias
+* The bias block's pdi is 0 in the steady state these loop gains are taken at: the clock generator and
+* the S4 twin take it from the pd source, so the operating point does not hang on the timer's nA node.
+Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x vs pdib abbisa_bias
+Cpdib pdib 0 5f
 Xclk vdd 0 clk pdp phi1 phi1e phi2 abbisa_clkgen
 .nodeset v(phi1)={vdd} v(phi1e)={vdd} v(phi2)=0
 Xcore vdd 0 inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
-+ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp abbisa_core
++ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp vs modep pdp abbisa_core
 * the CM loops stay closed here
 Vjn vbn vbn2 0
 Vjx vbx vbx2 0
@@ -69,7 +72,15 @@ foreach sgn 0 1 -1
   meas ac s_ph find tph at=s_ugf
   meas ac s_f180 when tph=-180 fall=1
   meas ac s_gm find tdb at=s_f180
-  let pm_list[k] = 180 + s_ph
+  let pm_k = 180 + s_ph
+* cph unwraps from DC, where the full-scale loops can start a turn away: bring the margin into -180..180
+  if pm_k > 180
+    let pm_k = pm_k - 360
+  end
+  if pm_k < -180
+    let pm_k = pm_k + 360
+  end
+  let pm_list[k] = pm_k
   let ugf_list[k] = s_ugf
   let gm_list[k] = -s_gm
   let k = k + 1

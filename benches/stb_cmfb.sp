@@ -20,11 +20,14 @@ Vpd pdp 0 0
 * Clock held at a DC level (clkv = 1 sampling, 0 hold) on its own source, through 10 kOhm
 Vclks clks 0 {clkv*vdd}
 Rclk clks clk 10k
-Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x abbisa_bias
+* The bias block's pdi is 0 in the steady state these loop gains are taken at: the clock generator and
+* the S4 twin take it from the pd source, so the operating point does not hang on the timer's nA node.
+Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x vs pdib abbisa_bias
+Cpdib pdib 0 5f
 Xclk vdd 0 clk pdp phi1 phi1e phi2 abbisa_clkgen
 .nodeset v(phi1)={clkv*vdd} v(phi1e)={clkv*vdd} v(phi2)={(1-clkv)*vdd}
 Xcore vdd 0 inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
-+ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp abbisa_core
++ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp vs modep pdp abbisa_core
 Vjp gp2 gp 0
 Vjn gn2 gn 0
 * Tian probes on both CM loops (zero when not used)
@@ -62,7 +65,15 @@ foreach st 1 0
   end
   meas ac g_ugf when tdb=0 fall=1
   meas ac g_ph find tph at=g_ugf
-  let pm_g[k] = 180 + g_ph
+  let pm_k = 180 + g_ph
+* cph unwraps from DC: bring the margin into -180..180
+  if pm_k > 180
+    let pm_k = pm_k - 360
+  end
+  if pm_k < -180
+    let pm_k = pm_k + 360
+  end
+  let pm_g[k] = pm_k
   echo "CMFB_G clkv=$st: crossover $&g_ugf Hz"
   let k = k + 1
   alter Iig acmag=0
@@ -96,6 +107,12 @@ end
 meas ac x_ugf when tdb=0 fall=1
 meas ac x_ph find tph at=x_ugf
 let pm_x_deg = 180 + x_ph
+if pm_x_deg > 180
+  let pm_x_deg = pm_x_deg - 360
+end
+if pm_x_deg < -180
+  let pm_x_deg = pm_x_deg + 360
+end
 echo "CMFB_X crossover $&x_ugf Hz"
 echo "pm_x_deg = $&pm_x_deg"
 * the CM loops' static errors at the sampling-state operating point (printed, not a figure)

@@ -23,7 +23,10 @@ Rmode modes mode 10k
 Vpd pds 0 {pdon*vdd}
 Rpd pds pd 10k
 
-Xdut vdd 0 iref mode pd vbp vbias vbr vref_g vref_x abbisa_bias
+Xdut vdd 0 iref mode pd vbp vbias vbr vref_g vref_x vs pdi abbisa_bias
+* vs, the Gm2 core's common source, held where Gm2's follower holds it (~0.14 V in mode 0, ~0 in mode 1)
+Vvs vs 0 {0.14*(1-mode)}
+Cpdi pdi 0 5f
 
 * loads, on their own supply
 Vld vld 0 {vdd}
@@ -35,7 +38,7 @@ XLn dn vbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
 En en 0 vref_x 0 1
 Vin en dn 0
 * Gm2 core device at vref_g, drain at the X level (vref_x)
-XLg dg vref_g 0 0 sg13_lv_nmos w=0.15u l=8u ng=1
+XLg dg vref_g vs 0 sg13_lv_nmos w=0.15u l=8u ng=1
 Eg eg 0 vref_x 0 1
 Vig eg dg 0
 Cg vref_g 0 10f
@@ -85,6 +88,8 @@ echo "rz_mohm = $&rz_mohm"
 echo "ibias_na = $&ibias_na"
 echo "gm1_us = $&gm1_us"
 echo "rz_gm1 = $&rz_gm1"
+let pdi_v = v(pdi)
+echo "pdi_v = $&pdi_v"
 alterparam pdon=1
 reset
 op
@@ -106,5 +111,7 @@ echo "pd_iu_p_na = $&pd_iu_p_na"
 echo "pd_iu_n_na = $&pd_iu_n_na"
 echo "pd_iq_core_na = $&pd_iq_core_na"
 echo "pd_ibias_na = $&pd_ibias_na"
+let pd_pdi_v = v(pdi)
+echo "pd_pdi_v = $&pd_pdi_v"
 .endc
 .end

@@ -10,7 +10,11 @@
 * Logic: own inverters. Off NMOS switches are minimum size (least off current here), PMOS switches long.
 * Current from vdd besides iref, by design: Iu + 1.13 Iu + Iu/4 + Iu/2 = 2.9 Iu (14 nA in mode 0).
 * The pin sits at two NMOS VGS (0.08-0.38 V): the source's 1 GOhm takes 2-8% of iref.
-.subckt abbisa_bias vdd vss iref mode pd vbp vbias vbr vref_g vref_x
+* pdi, the core's power-down, stays high after pd falls until the bias is back: a PMOS unit on vbp at
+* ~Iu/8 charges a cap_cmim (~0.3 pF) from 0, an inverter with a long PMOS detects it, pdi = pd OR NOT ready.
+* A Schmitt trigger was not kept: its bistable range stops ngspice's operating point in every bench.
+* The delay follows Iu (about 0.4 ms in mode 0, 40 us in mode 1), where vref_x needs about 0.2 ms.
+.subckt abbisa_bias vdd vss iref mode pd vbp vbias vbr vref_g vref_x vs pdi
 XM1 a a vss vss sg13_lv_nmos w=1u l=4u ng=1               ; iref diode, one unit: 5 nA at unit density
 XM2 iref iref a vss sg13_lv_nmos w=1u l=4u ng=1           ; input cascode diode, 1 of 2 in parallel: at half the output cascodes' density its VGS is
 XM3 iref iref a vss sg13_lv_nmos w=1u l=4u ng=1           ; input cascode diode, 2 of 2: ~n*UT*ln2 lower, which offsets their drain-induced VGS drop, so b ~ a
@@ -56,7 +60,7 @@ XM42 ng1 vref_g ng2 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, cor
 XM43 ng2 vref_g ng3 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 3 of 6
 XM44 ng3 vref_g ng4 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 4 of 6
 XM45 ng4 vref_g ng5 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 5 of 6
-XM46 ng5 vref_g vss vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 6 of 6
+XM46 ng5 vref_g vs vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 6 of 6
 XM47 ph3 vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbr feed, upper unit of a half copy: Ir = Iu/2
 XM48 vbr vbp ph3 vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbr feed, lower unit of the half copy
 XM49 vbr vbr nr1 vss sg13_lv_nmos w=2u l=4u ng=1          ; vbr replica, Rz device 1 of 6 in series: 6 x Ir = 15 nA gives Rz = UT/15 nA ~ 1.7 MOhm
@@ -89,6 +93,17 @@ XM75 pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     ; pd inverter, NMOS mi
 XM76 pdb pd vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1        ; pd inverter, PMOS long: least off current; drives one gate
 XM77 modeb mode vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; mode inverter, NMOS minimum
 XM78 modeb mode vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1    ; mode inverter, PMOS long
+XM79 tm vbp vdd vdd sg13_lv_pmos w=1u l=32u ng=1         ; ready timer source, ~Iu/8 by length from the unit: 0.6 nA (mode 0)
+XC1 tm vss cap_cmim w=14u l=14u                           ; ready timer capacitor ~0.3 pF: ~0.4 ms to the inverter's threshold in mode 0
+XM80 tm pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1      ; timer reset on pd, one minimum NMOS: ~0.17 nA off at ff 70 C stretches the delay there by ~40 %; a series pair left a floating node that stopped the operating point
+XM82 tmb tm vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1        ; timer inverter pull-up: one long PMOS bounds the through-current of the slow ramp (no floating stack node)
+XM84 tmb tm vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     ; timer inverter pull-down, minimum
+XM88 rdy pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     ; ready = NOR(pd, tmb): pd forces the core down without the bias
+XM89 rdy tmb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    ; NOR pull-down from the timer
+XM90 nq1 pd vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1        ; NOR series pull-up
+XM91 rdy tmb nq1 vdd sg13_lv_pmos w=0.15u l=2u ng=1       ; NOR series pull-up
+XM92 pdi rdy vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    ; pdi inverter, NMOS minimum
+XM93 pdi rdy vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1       ; pdi inverter, PMOS; drives the clock generator's pd and the S4 twin
 Cw1 iref vss 2f                                           ; estimated wire load, iref pin, cascode gates
 Cw2 a vss 2f                                              ; estimated wire load, root units' gates
 Cw3 b vss 1f                                              ; estimated wire load, root output unit drain
@@ -103,4 +118,5 @@ Cw11 vref_x vss 2f                                        ; estimated wire load,
 Cw12 nx vss 1f                                            ; estimated wire load, vref_x legs' switch node
 Cw13 pdb vss 1f                                           ; estimated wire load, pdb
 Cw14 modeb vss 1f                                         ; estimated wire load, modeb
+Cw15 pdi vss 3f                                           ; estimated wire load, pdi to the clock generator and the core
 .ends

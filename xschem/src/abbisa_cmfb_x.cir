@@ -16,9 +16,5 @@ XN1 nd nd vss vss sg13_lv_nmos w=0.5u l=4u ng=1      ; NMOS diode, 2.5 nA at bal
 XN2 d nd vss vss sg13_lv_nmos w=0.5u l=4u ng=1       ; mirror 1:1 into the PMOS diode
 XM7 d d vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1       ; PMOS diode 2.5 nA; half the CM pair device (1u/4u) -> 5 nA per side at balance
 XM8 vbx phi2 d vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ; hold switch, minimum size for least charge on XC1
-XC1 vbx vdd cap_cmim w=4u l=4u                      ; hold capacitor ~25 fF to vdd (vbx is a PMOS gate: held VSG); 25 us leakage droop ~ 0.1 mV
-Cw1 ta vss 1f                                       ; estimated wire load
-Cw2 tb vss 1f                                       ; estimated wire load
-Cw3 d vss 1f                                        ; estimated wire load
-Cw4 nd vss 1f                                       ; estimated wire load
+XC1 vbx vdd cap_cmim w=10u l=10u                    ; hold capacitor ~150 fF to vdd (vbx is a PMOS gate: held VSG): the hold switch's charge moved 25 fF by 3.1 mV, this by ~0.5 mV
 .ends

@@ -18,8 +18,4 @@ XM10 hp vbr cp vss sg13_lv_nmos w=5u l=4u ng=1        ; Rz+, triode, ~0.8 MOhm i
 XM11 hn vbr cn vss sg13_lv_nmos w=5u l=4u ng=1        ; Rz-, matched to XM10
 XC1 cp gp cap_cmim w=10u l=10u                          ; CH+ ~150 fF: tracking error -67 dBc at x = 2 (F5); kT/C
 XC2 cn gn cap_cmim w=10u l=10u                          ; CH-, matched to XC1
-Cw1 xp vss 2f                                           ; estimated wire load, X+
-Cw2 xn vss 2f                                           ; estimated wire load, X-
-Cw3 hp vss 1f                                           ; estimated wire load, H+
-Cw4 hn vss 1f                                           ; estimated wire load, H-
 .ends

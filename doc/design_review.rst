@@ -1,0 +1,192 @@
+Abbisa design review table
+==========================
+
+One row per finding of the design reviews: the review of the plan (F1-F10), its second review
+(two cases), and the review of the changes for the corners and the drawn core (C1-C8). "Sign-off
+run" is ``signoff run signoff/abbisa.toml`` in CI; its figures are in the README's results table.
+Every figure names its run and whether it comes from the schematic or the extracted layout.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 26 26 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - State
+   * - F1 input has nowhere to go in hold
+     - S1 opens while the 1 GOhm source keeps pushing 40 nA: the input nodes leave the rails and
+       the next phi1 dumps their charge into X.
+     - high
+     - S4 joins inp to inn in hold, and its pd twin does so in power-down (now on pdi, so also
+       until the bias is back).
+     - Node guard (``benches/guard.inc``) in func, thd20k, thd200k, power, offset, droop and
+       startup; S4 left out in a copy at tt voids func (inp 1.94 V above vdd, schematic, scratch
+       run).
+     - shown; the planted F1 fault is not a ``[[fault]]`` (a voided run is an error, not a catch)
+   * - F2 Miller polarity stated both ways
+     - Gm2 inverting: CH gives positive feedback in hold and G rails in about 1 us.
+     - high
+     - Gm1 inverting per side, Gm2 non-inverting into X; CH is Gm1's Miller capacitor.
+     - func at tt: both signs held (sign-off run); the hold-phase G waveform plot is not made yet.
+     - shown; plot pending
+   * - F3 stability near full scale
+     - At 40 nA gm2 exceeds gm1 and the RHP zero gm1/CH falls below the crossover.
+     - high
+     - Rz about 1/gm1; stb at zero input (pm_loop) and at +-full scale (pm_loop_fs, stretch).
+     - stb at every corner, both modes (sign-off run).
+     - shown
+   * - F4 CM loops fight over X in hold
+     - Both CMFB_X integrate against references that differ by mismatch and rail.
+     - high
+     - CMFB_X drives vbx only while phi2 is low and holds it on a capacitor; vbx moves only the CM
+       pair; stb_cmfb reports CMFB_G's worse state.
+     - offset (30 mismatch samples with the self-copy load), stb_cmfb (sign-off run).
+     - shown
+   * - F5 tracking error through CH
+     - The current that charges CH flows through X: odd harmonics, -40 dBc at 0.6 pF.
+     - high
+     - CH 150 fF, x = A/Iq about 2, S2 dummies.
+     - thd20k and thd200k at every corner (sign-off run); the model's tracking term comes with the
+       model.
+     - shown; model term pending
+   * - F6 start-up: pd exit, mode 1, dead bias
+     - After pd the nodes start from the clamps; a mode change was never run; a dead bias passes
+       figures taken against on-chip references.
+     - high
+     - startup bench in both modes with a supply ramp, a pd exit and a mode flip, settled only
+       within +-10 mV of both CM references and 1 % of the held level; pdi holds the core down
+       until the bias is back.
+     - startup at every corner, both modes (sign-off run); the run with iref removed is listed
+       below.
+     - open: the CM errors at ff exceed +-10 mV (pending)
+   * - F7 noise budget
+     - 28 pA rms was given to noise alone, while SNDR includes distortion.
+     - medium
+     - The stretch row sndr_model is printed, never traded against THD.
+     - sndr_model on the model.
+     - pending (model not built)
+   * - F8 CI time
+     - Fixed settle times simulate wasted periods.
+     - medium
+     - Settling in clock periods; offset at tt only; power over 32 clock periods; startup's
+       events 1 ms apart.
+     - The README's table of each bench's longest run (CI run).
+     - shown
+   * - F9 power sign and count
+     - vdd*(i(vdd) + iref) is negative and counts iref twice.
+     - medium
+     - power = -vdd * mean(i(Vdd)), the IP and iref alone on Vdd.
+     - power at tt (sign-off run).
+     - shown
+   * - F10 func's worst hides a sign
+     - max() of signed errors lets -3 % pass beside +0.2 %.
+     - medium
+     - ``measure.func`` prints the signed error of largest magnitude.
+     - ``tests/test_measure.py``: unequal errors in both orders, garbled records.
+     - shown
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 26 26 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - State
+   * - 1 full-scale step
+     - Gm1 cannot sink a full-scale step and X runs toward a rail (55 mV from vdd at ss with a
+       60 nA tail, func, schematic).
+     - high
+     - Gm1 tail 75 nA; the project row x_step_margin holds X 100 mV from either rail.
+     - func at every corner (sign-off run).
+     - shown
+   * - 2 rows met only on the schematic
+     - Locked rows could pass on the schematic though required after extraction.
+     - high
+     - Every drawn leaf's layout key is in ``signoff/abbisa.toml``, so its rows run on the
+       extracted leaf; a row met on the schematic stays pending until it passes that way.
+     - sign-off run on the extracted leaves.
+     - see the pending list
+
+Review of the changes for the corners and the drawn core
+---------------------------------------------------------
+
+The first form of the changed plan (a diode under the Gm2 core) was read, with the
+specification only, before the design work; the plan was revised on these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 26 26 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - State
+   * - C1 sinh with a moving vs
+     - A diode's vs rises about 32 mV with the signal: either G's CM rides on it, or the transfer
+       is compressed and G swings 1.5 times more, leaving no margin at ff.
+     - high
+     - vs from a flipped voltage follower: held, not signal-dependent.
+     - stb_cmfb operating points at tt, ss, ff (vs 0.135-0.146 V, mode 0); thd20k at every corner.
+     - fixed
+   * - C2 the diode lift tracks the NMOS threshold the wrong way
+     - 0.12 V at ff, 0.25 V at ss: at ss 1.08 V the Gm1 pair's VSD falls to about 0.08 V at the
+       peak.
+     - high
+     - vs = vref_x - VGS(NMOS): about 0.14 V at every corner in mode 0.
+     - stb_cmfb operating points; func and thd20k at ss.
+     - fixed
+   * - C3 mode 1 not budgeted
+     - At ten times the current the diode's vs rises by at least 88 mV: X - vs fails at ff and the
+       Gm1 headroom at ss.
+     - high
+     - In mode 1 vs is tied to vss by an NMOS on mode.
+     - stb_cmfb and stb in mode 1 at every corner; thd200k.
+     - fixed
+   * - C4 CM accuracy target unanchored, CM loops not re-shown
+     - +-10 mV of G CM is +-25 % of Iq; replica mismatch; the CM loops change with vs.
+     - medium
+     - Unit-width ratios; the fixed load sized once; both CM loops re-run at every corner and mode
+       (stb_cmfb). The +-10 mV is the start-up bench's own criterion and is kept.
+     - stb_cmfb at every corner and mode (sign-off run); offset (30 samples).
+     - open: G CM error up to 25 mV (pending)
+   * - C5 pdi polarity and power-down drive
+     - Two inversions after a rising timer give the wrong sense, and a bias-fed inverter floats in
+       power-down.
+     - high
+     - pdi = NOT(NOR(pd, NOT timer)); pd drives the NOR directly.
+     - block bench bias (pd_pdi_v); startup.
+     - fixed
+   * - C6 pdi delay margin and hysteresis
+     - A slow timer ramp can toggle on clock feedthrough; a long supply ramp can outlast the delay.
+     - medium
+     - Schmitt trigger on the timer; the delay follows Iu; the bench's 10 us supply ramp is far
+       shorter than the 0.4 ms delay.
+     - startup at every corner, both modes.
+     - see startup
+   * - C7 the core assembly is not drawn
+     - The clock lines' coupling onto G is never extracted.
+     - high
+     - Not done in this step: the leaves are drawn and extracted one by one, and the nets between
+       them keep estimated loads; the drawn assembly is listed.
+     - pending row core-assembly
+     - pending
+   * - C8 CH and Rz mirrored, not common-centroid
+     - A gradient across CH gives about 5 pA of offset for a 1 fC residual.
+     - low
+     - Kept mirrored, as the floorplan asks, because the hand estimate is far below the 1 nA row.
+     - offset on the extracted swcap (sign-off run).
+     - kept

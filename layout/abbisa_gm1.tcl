@@ -1,0 +1,322 @@
+# SIZES
+# Schematic W and L in um, and the number of equal unit devices each is drawn as.
+set gm1_size {
+    tail  {w 15   l 4    units 3}
+    pair  {w 6    l 2    units 2}
+    fixed {w 3    l 4    units 3}
+    trim  {w 1    l 5    units 1}
+    moved {w 2    l 4    units 2}
+    clamp {w 0.15 l 0.13 units 1}
+}
+
+# PITCHES
+set gm1_track 0.7       ;# Metal3 track pitch in a channel
+set gm1_edge 0.55       ;# row ring to the nearest track
+set gm1_bus 0.3         ;# Metal3 track width
+set gm1_stub 0.2        ;# Metal2 drop from a terminal to its track
+set gm1_wellgap 2.0     ;# between the tail's and the pair's rings (wells on vdd and t)
+set gm1_clampgap 0.6    ;# clamp ring to the moved row's ring: their contacts would not align
+
+# DEVICE CELLS
+proc gm1_snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+# Unit cells have one gate contact, so that drains and sources leave the other side on
+# Metal2. Without the second contact the generator puts its ring 0.25 um from the gate end,
+# under the 0.3 um pSD rules (pSD.i, pSD.j), so the ring is moved out to 0.5 um. Units
+# narrower than wrow get it further out, so that the shared ring sides of a row match.
+proc gm1_unitw {kind} {
+    set s [dict get $::gm1_size $kind]
+    return [gm1_snap [expr {[dict get $s w] / double([dict get $s units])}]]
+}
+
+proc gm1_unit {kind type {extra {}} {wrow 0}} {
+    set w [gm1_unitw $kind]
+    set guard [gm1_snap [expr {0.5 + max(0.0, ($wrow - $w) / 2.0)}]]
+    set p [dict merge [list botc 0 set_y_to_guard $guard] $extra]
+    set cell [mos gm1_$kind $type $w [dict get $::gm1_size $kind l] 1 1 $p]
+    set parent [cellname list self]
+    load $cell
+    set fb [property FIXED_BBOX]
+    load $parent
+    set ::gm1_cell($kind,cell) $cell
+    set ::gm1_cell($kind,hw) [lindex $fb 2]
+    set ::gm1_cell($kind,hh) [lindex $fb 3]
+    # findlabel gives a 5 nm box above and right of the label point
+    foreach t {D S G} {
+        set p [term $cell $t]
+        set ::gm1_cell($kind,$t) [list [gm1_snap [expr {[lindex $p 0] - 0.0025}]] \
+                                       [gm1_snap [expr {[lindex $p 1] - 0.0025}]]]
+    }
+}
+
+# PLACEMENT
+# flipx puts the source on the left, flipy the gate contact at the bottom
+proc gm1_put {kind name x y flipx flipy} {
+    set orient {}
+    if {$flipx} { lappend orient sideways }
+    if {$flipy} { lappend orient upsidedown }
+    place $::gm1_cell($kind,cell) $name $x $y [join $orient {; }]
+    set sx [expr {$flipx ? -1 : 1}]
+    set sy [expr {$flipy ? -1 : 1}]
+    foreach t {D S G} {
+        lassign $::gm1_cell($kind,$t) tx ty
+        set ::gm1_at($name,$t) [list [expr {$x + $sx * $tx}] [expr {$y + $sy * $ty}]]
+    }
+    set hw $::gm1_cell($kind,hw)
+    set hh $::gm1_cell($kind,hh)
+    set ::gm1_at($name,ring) [list [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]]
+    set ::gm1_at($name,flipy) $flipy
+}
+
+# a row of units abutted so that their guard rings share sides, centred on one line;
+# each entry is {kind name flipx}; returns the row's top
+proc gm1_row {units x0 ybottom flipy} {
+    set hh 0
+    foreach u $units { set hh [expr {max($hh, $::gm1_cell([lindex $u 0],hh))}] }
+    set y [expr {$ybottom + $hh}]
+    set x $x0
+    foreach u $units {
+        lassign $u kind name flipx
+        set hw $::gm1_cell($kind,hw)
+        gm1_put $kind $name [expr {$x + $hw}] $y $flipx $flipy
+        set x [expr {$x + 2 * $hw}]
+    }
+    set ::gm1_row_right $x
+    return [expr {$ybottom + 2 * $hh}]
+}
+
+# WIRES
+# drain, source or gate of a unit dropped on Metal2 to a Metal3 track
+proc gm1_drop {name t y} {
+    lassign $::gm1_at($name,$t) x yt
+    wire metal2 $::gm1_stub $x $yt $x $y
+    via via2 $x $y
+    return $x
+}
+
+# drain or source tied on Metal1 to the nearer side of the unit's ring
+proc gm1_tie {name t} {
+    lassign $::gm1_at($name,$t) x y
+    lassign $::gm1_at($name,ring) x1 y1 x2 y2
+    set xr [expr {abs($x - $x1) < abs($x - $x2) ? $x1 : $x2}]
+    # kept 20 nm away from the gate contact: a minimum device leaves 0.18 um there
+    set d [expr {$::gm1_at($name,flipy) ? 0.02 : -0.02}]
+    rect metal1 $xr [expr {$y + $d - 0.08}] $x [expr {$y + $d + 0.08}]
+}
+
+# a dummy: drain, source and gate on its ring (the bulk), gate off
+proc gm1_dummy {name} {
+    gm1_tie $name D
+    gm1_tie $name S
+    lassign $::gm1_at($name,G) x y
+    lassign $::gm1_at($name,ring) x1 y1 x2 y2
+    set yr [expr {$::gm1_at($name,flipy) ? $y1 : $y2}]
+    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yr
+}
+
+# A minimum device drawn with all its vias breaks Via1, Metal1 and Metal2 spacing and
+# area rules, so the clamp cell has Via1 on its drain only: its source is tied on Metal1,
+# its drain Metal1 is lengthened away from the gate, and the gate gets its own Via1 off
+# the contact (the ring is 0.2 um further out for it).
+proc gm1_clamp_fix {name} {
+    set s [expr {$::gm1_at($name,flipy) ? -1 : 1}]
+    lassign $::gm1_at($name,D) x y
+    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y - $s * 0.3}]
+    lassign $::gm1_at($name,G) x y
+    set yv [expr {$y + $s * 0.3}]
+    rect metal1 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $yv
+    via via1 $x $yv
+    set ::gm1_at($name,G) [list $x $yv]
+}
+
+proc gm1_track {y x1 x2} {
+    wire metal3 $::gm1_bus $x1 $y $x2 $y
+}
+
+# track over the drops of the named terminals and any extra x (spines, ports)
+proc gm1_net {y terms {extra {}}} {
+    set xs $extra
+    foreach {name t} $terms { lappend xs [gm1_drop $name $t $y] }
+    gm1_track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Metal1 rail with Metal3 over it, joined every few um
+proc gm1_rail {y x1 x2} {
+    rect metal1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect metal3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.4} {set x [expr {$x + 4.0}]} {
+        via via1 [gm1_snap $x] $y
+        via via2 [gm1_snap $x] $y
+    }
+}
+
+# CELL
+proc gm1_draw {} {
+    global gm1_cell gm1_track gm1_edge gm1_bus gm1_stub gm1_wellgap gm1_clampgap gm1_row_right
+
+    set wft [expr {max([gm1_unitw fixed], [gm1_unitw trim])}]
+    gm1_unit tail  sg13_lv_pmos
+    gm1_unit pair  sg13_lv_pmos
+    gm1_unit fixed sg13_lv_nmos {} $wft
+    gm1_unit trim  sg13_lv_nmos {} $wft
+    gm1_unit moved sg13_lv_nmos
+    gm1_unit clamp sg13_lv_nmos {set_y_to_guard 0.7 viagate 0 viasrc 0}
+
+    set T $gm1_track
+    set E $gm1_edge
+
+    # Load rows start at x = 0. Fixed XM4 (A) and XM5 (B) have three units each, so they are
+    # crossed over two rows (BAB over ABA) and each row ends in a trim unit, XM12 over XM13,
+    # which balances the fixed units' remaining offset between the rows.
+    set ft1 {{fixed ft1_d0 0} {fixed xm5a 0} {fixed xm4a 0} {fixed xm5b 1} {trim xm12 1} {trim ft1_d5 1}}
+    set ft2 {{fixed ft2_d0 0} {fixed xm4b 0} {fixed xm5c 0} {fixed xm4c 1} {trim xm13 1} {trim ft2_d5 1}}
+
+    # Moved loads: two units for each of XM6, XM7 (gp stack) and XM10, XM11 (gn stack), every
+    # device common-centroid over two rows. The lower device of each column has its inner node
+    # under the upper device's source, so the two rows' drops never share an x.
+    set mv1 {{moved mv1_d0 0} {moved xm6a 0} {moved xm10a 0} {moved xm11a 1} {moved xm7a 1} {moved mv1_d5 1}}
+    set mv2 {{moved mv2_d0 1} {moved xm7b 1} {moved xm11b 1} {moved xm10b 0} {moved xm6b 0} {moved mv2_d5 0}}
+
+    set xrow 0.0
+    set xclamp [expr {$gm1_cell(clamp,hw)}]
+
+    # ROWS, BOTTOM UP
+    set yvss 0.3
+    set ypd [expr {$yvss + 0.85}]
+    set yvbn5 [expr {$ypd + $T}]
+
+    # lower moved row, gates down; the pd clamps at its ends
+    set ymv2 [expr {$yvbn5 + $E}]
+    set ytop [gm1_row $mv2 $xrow $ymv2 1]
+    set xmv_r $gm1_row_right
+    set yc [expr {($ymv2 + $ytop) / 2.0}]
+    gm1_put clamp xm8 [expr {$xrow - $gm1_clampgap - $xclamp}] $yc 0 1
+    gm1_put clamp xm9 [expr {$xmv_r + $gm1_clampgap + $xclamp}] $yc 1 1
+    gm1_clamp_fix xm8
+    gm1_clamp_fix xm9
+    rect metal1 [expr {$xrow - $gm1_clampgap}] [expr {$yc - 0.1}] $xrow [expr {$yc + 0.1}]
+    rect metal1 $xmv_r [expr {$yc - 0.1}] [expr {$xmv_r + $gm1_clampgap}] [expr {$yc + 0.1}]
+
+    set ym2 [expr {$ytop + $E}]
+    set ym1 [expr {$ym2 + $T}]
+    set ygnm [expr {$ym1 + $T}]
+    set ygpm [expr {$ygnm + $T}]
+
+    # upper moved row, gates up
+    set ymv1 [expr {$ygpm + $E}]
+    set ytop [gm1_row $mv1 $xrow $ymv1 0]
+    set yvbn3 [expr {$ytop + $E}]
+    set ygn3 [expr {$yvbn3 + $T}]
+    set ygp3 [expr {$ygn3 + $T}]
+
+    # lower fixed and trim row, gates up
+    set yft2 [expr {$ygp3 + $E}]
+    set ytop [gm1_row $ft2 $xrow $yft2 0]
+    set xft_r $gm1_row_right
+    set yvbias [expr {$ytop + $E}]
+
+    # upper fixed and trim row, gates down
+    set yft1 [expr {$yvbias + $E}]
+    set ytop [gm1_row $ft1 $xrow $yft1 1]
+    set ygn1 [expr {$ytop + $E}]
+    set ygp1 [expr {$ygn1 + $T}]
+    set yt1 [expr {$ygp1 + $T}]
+
+    # G spines right of every load row, the vbn spine left of the clamps
+    set xgn [gm1_snap [expr {max($xft_r, $xmv_r + $gm1_clampgap + 2 * $xclamp) + 0.96}]]
+    set xgp [expr {$xgn + $T}]
+    set xvbn [gm1_snap [expr {$xrow - $gm1_clampgap - 2 * $xclamp - 0.9}]]
+
+    # pair XM2 (A), XM3 (B) in ABBA with end dummies, well on t, at the right edge;
+    # tail XM1 as three units, well on vdd, beside it
+    set pw [expr {2 * $gm1_cell(pair,hw)}]
+    set tw [expr {2 * $gm1_cell(tail,hw)}]
+    set xpair [gm1_snap [expr {$xgp + 0.7 - 6 * $pw}]]
+    set xtail [expr {$xpair - $gm1_wellgap - 3 * $tw}]
+    set xleft [gm1_snap [expr {min($xtail, $xvbn) - 0.6}]]
+    set xright [gm1_snap [expr {$xpair + 6 * $pw + 0.6}]]
+
+    set yband [expr {$yt1 + $E}]
+    set ypair_top [gm1_row {{pair pair_d0 0} {pair xm2a 0} {pair xm3a 0} {pair xm3b 1} {pair xm2b 1} {pair pair_d5 1}} \
+                       $xpair $yband 0]
+    set ytail_top [gm1_row {{tail xm1a 0} {tail xm1b 0} {tail xm1c 1}} $xtail $yband 0]
+    set yhn [expr {$ypair_top + $E}]
+    set yhp [expr {$yhn + $T}]
+    set yvbp [expr {$ytail_top + $E}]
+    set yvdd [expr {$yvbp + 0.8}]
+
+    # DUMMIES AND TIES
+    foreach d {mv2_d0 mv2_d5 mv1_d0 mv1_d5 ft2_d0 ft2_d5 ft1_d0 ft1_d5 pair_d0 pair_d5} {
+        gm1_dummy $d
+    }
+    foreach d {xm7a xm7b xm11a xm11b xm8 xm9 xm12 xm13 xm4a xm4b xm4c xm5a xm5b xm5c
+               xm2a xm2b xm3a xm3b xm1a xm1b xm1c} {
+        gm1_tie $d S
+    }
+
+    # vss: the load rows' ring sides carried through the channels to the rail
+    rect metal1 [expr {$xrow - 0.08}] $yvss [expr {$xrow + 0.08}] $yft1
+    rect metal1 [expr {$xmv_r - 0.08}] $yvss [expr {$xmv_r + 0.08}] $yft2
+    rect metal1 [expr {$xft_r - 0.08}] $yft2 [expr {$xft_r + 0.08}] $yft1
+    gm1_rail $yvss $xleft $xright
+
+    # vdd: the tail ring's outer sides up to the rail
+    foreach x [list $xtail [expr {$xtail + 3 * $tw}]] {
+        rect metal1 [expr {$x - 0.08}] [expr {$ytail_top - 0.08}] [expr {$x + 0.08}] $yvdd
+    }
+    gm1_rail $yvdd $xleft $xright
+
+    # CHANNEL UNDER THE LOWER MOVED ROW: vbn, pd
+    gm1_net $yvbn5 {xm7b G xm11b G xm10b G xm6b G} [list $xleft]
+    gm1_net $ypd {xm8 G xm9 G} [list $xleft]
+
+    # CHANNEL BETWEEN THE MOVED ROWS: gp, gn, m1, m2
+    gm1_net $ygpm {xm6a D xm6b D xm8 D} [list $xgp]
+    gm1_net $ygnm {xm10a D xm10b D xm9 D} [list $xgn]
+    gm1_net $ym1 {xm6a S xm7b D xm6b S xm7a D}
+    gm1_net $ym2 {xm10a S xm11b D xm10b S xm11a D}
+
+    # CHANNEL UNDER THE FIXED ROWS: vbn, gp, gn
+    gm1_net $yvbn3 {xm6a G xm10a G xm11a G xm7a G} [list $xvbn]
+    gm1_net $ygn3 {xm5c D xm13 D} [list $xgn]
+    gm1_net $ygp3 {xm4b D xm4c D} [list $xgp]
+    foreach y [list $yvbn5 $yvbn3] { via via2 $xvbn $y }
+    wire metal2 $gm1_stub $xvbn $yvbn5 $xvbn $yvbn3
+
+    # CHANNEL BETWEEN THE FIXED ROWS: vbias
+    gm1_net $yvbias {xm4a G xm4b G xm4c G xm5a G xm5b G xm5c G xm12 G xm13 G} [list $xleft]
+
+    # CHANNEL UNDER THE BAND: t, gp, gn
+    gm1_net $ygp1 {xm4a D xm12 D xm2a D xm2b D} [list $xright $xgp]
+    gm1_net $ygn1 {xm5a D xm5b D xm3a D xm3b D} [list $xright $xgn]
+    foreach y [list $ygpm $ygp3 $ygp1] { via via2 $xgp $y }
+    foreach y [list $ygnm $ygn3 $ygn1] { via via2 $xgn $y }
+    wire metal2 $gm1_stub $xgp $ygpm $xgp $ygp1
+    wire metal2 $gm1_stub $xgn $ygnm $xgn $ygn1
+
+    gm1_net $yt1 {xm1a D xm1b D xm1c D} [list $xpair]
+    # t onto the corner of the pair's ring, which ties its well
+    via via2 $xpair $yt1
+    via via1 $xpair $yband
+    rect metal2 [expr {$xpair - 0.19}] $yt1 [expr {$xpair + 0.19}] $yband
+
+    # CHANNEL OVER THE BAND: pair gates, tail gates
+    gm1_net $yhp {xm2a G xm2b G} [list $xright]
+    gm1_net $yhn {xm3a G xm3b G} [list $xright]
+    gm1_net $yvbp {xm1a G xm1b G xm1c G} [list $xleft]
+
+    # PORTS
+    set h [expr {$gm1_bus / 2.0}]
+    pin vdd metal3 $xleft [expr {$yvdd - 0.3}] $xright [expr {$yvdd + 0.3}]
+    pin vss metal3 $xleft [expr {$yvss - 0.3}] $xright [expr {$yvss + 0.3}]
+    foreach {name y} [list hp $yhp hn $yhn gp $ygp1 gn $ygn1] {
+        pin $name metal3 [expr {$xright - 0.6}] [expr {$y - $h}] $xright [expr {$y + $h}]
+    }
+    foreach {name y} [list vbp $yvbp vbias $yvbias vbn $yvbn5 pd $ypd] {
+        pin $name metal3 $xleft [expr {$y - $h}] [expr {$xleft + 0.6}] [expr {$y + $h}]
+    }
+}
+
+leaf_begin abbisa_gm1
+gm1_draw
+leaf_end abbisa_gm1

@@ -113,3 +113,43 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     row stays open until then.
 23. **Control-block arithmetic on .param values** (`from={10*tper}` in a meas) is not evaluated
     in ngspice's .control: power and offset write their windows in us.
+
+## Corners: G room, CM accuracy, power-down exit
+
+25. **G 85 mV at ff 70 C, loads in triode** (stb_cmfb operating point, ff mode 0, sign-off sim): the
+    Gm2 core's VGS at 9.5 nA was 85 mV, and about 20 mV on the low-current side at full scale. A DC
+    sweep of the core device (scratch) showed that no sg13_lv_nmos geometry gives more VGS at 2 nA
+    without leaving weak inversion at 42 nA (0.15u/8u already has half its low-current gm/ID there).
+    - Attempt 1: one NMOS diode (1u/4u) under the core's common source `vs`. It lifted G, but by
+      0.12 V at ff and 0.25 V at ss, and by ~0.1 V more in mode 1: at ss mode 1 G rose to ~0.8 V
+      and CMFB_G lost its crossover (stb_cmfb ss mode 1: "loop gain never reaches 1"). The review of
+      the change found the same from hand numbers. Not kept.
+    - Attempt 2: `vs` from a flipped voltage follower (an NMOS follower from vref_x at 2.5 nA, an
+      NMOS shunt). With a wide shunt (2u/1u, then 0.5u/8u) the follower had 25-40 mV of VDS at ff
+      and ran in triode, so `vs` fell to 0.04-0.09 V there (scratch operating points).
+    - Fix: shunt 0.15u/30u, so that its gate sits ~0.1-0.3 V above `vs`, follower 0.15u/60u, and in
+      mode 1 `vs` is tied to vss by an NMOS on mode. `vs` is 0.135-0.146 V at tt, ss and ff in mode
+      0 and ~0 in mode 1 (stb_cmfb operating points); G's CM at ff mode 0 is 0.19 V. func at ff is
+      valid again (the guard's G minimum is 15 mV on the full-scale step) with err_pct -0.42 % and
+      x_margin_mv 166 (sign-off sim at ff, before the power-down exit was added).
+26. **CMFB_G error after the lift** (stb_cmfb operating points, mode 0): G's CM fell 22-55 mV below
+    vref_g because the fixed Gm1 loads had been trimmed at the old G level.
+    - Attempt 1: moved share 6x (1.5u moved fingers): the error did not fall (-28 mV tt, -53 mV
+      ff) and pm_cmfb_g fell to 40 deg (ss mode 1). The CMFB_G tails (0.5u/4u on the 1u/4u vbp unit)
+      gave 3.2 nA, not 2.5, and the NMOS load fingers of 0.75u missed the 1u vbias unit by 17 % across
+      corners.
+    - Attempt 2: every ratio on unit widths (fixed fingers 1u, CMFB_G tails 1u/8u, diode stack
+      1u/4u, moved fingers 1u, ratio 4): -22 mV tt, -55 mV ff, -12 mV ss. At ff 70 C the CMFB_G
+      diode stack has 46 mV across four devices, below 4 UT, so it is not saturated and the mirror
+      into the moved loads gains 25 % there.
+    - Attempt 3: the fixed part set to 3.75 units to centre the spread: G CM error +0.6/+21 mV (tt,
+      mode 0/1), -24/+10 mV (ff), +9/+25 mV (ss); pm_cmfb_g 54.5 deg worst. Kept. The +-10 mV that
+      the startup bench asks is not reached: a CMFB_G with DC gain (a high-impedance vbn with its
+      own compensation) or a saturated diode (a level shift) is needed, and is listed.
+27. **Power-down exit**: the core's pd is now `pdi` from abbisa_bias, high until a ~0.6 nA timer
+    has charged 0.3 pF past a Schmitt trigger (about 0.4 ms in mode 0). A first netlist shared the
+    node name of the NOR's series node with the vbr replica stack (nr1), which pulled vbr to vdd
+    and drew 150 nA (block bench bias, tt); renamed.
+28. **pm_fs_deg 419 deg at ss mode 0** (stb, sign-off sim): cph unwraps from DC, and at full scale
+    the loop's phase started a turn away, so 180 + phase read 419. stb and stb_cmfb now bring each
+    margin into -180..180 deg; the same loop reads 59 deg.

@@ -1,0 +1,89 @@
+# Abbisa — changes to the architecture's plan
+
+The plan of record (architecture, section 2) as built, where the circuit departs from it, and why.
+Each change was made on a simulation named in `doc/design-notes.md`.
+
+| Item | Plan | Built | Why |
+|---|---|---|---|
+| `abbisa_gm1` ports | vdd vss hp hn gp gn vbp vbn | vdd vss hp hn gp gn vbp **vbias** vbn **pd** | Each load is a fixed part on vbias plus a part that CMFB_G moves (CMFB_G's phase margin, note 2); pd clamps G to vss in power-down, so no Gm2 gate floats (R5). |
+| `abbisa_cmfb_x` ports | ... vref_x vbp vbx phi1e | ... vref_x vbp vbx **phi2** | vbx sits about \|Vgs,p\| below vdd, where an NMOS switch is off: the hold switch is a PMOS, on while phi2 is low (sampling and the non-overlap gaps), off in hold (note 6). |
+| `abbisa_swcap` ports | ... phi1 phi1e phi2 vbr | ... phi1 phi1e phi2 vbr **pd** | In power-down the cell rests in its sampling state (phi1, phi1e on); an NMOS on pd beside S4 joins inp to inn, so an input current still circulates (design note 22). |
+| `abbisa_core` ports | ... vbn vbn2 vbx vbx2 | ... vbn vbn2 vbx vbx2 **pd** | Carries pd to Gm1 and the switches. In abbisa_core, vbn and vbx are the CMFB outputs (driving side), vbn2 and vbx2 the driven side; gp, gn are Gm1's outputs, gp2, gn2 Gm2's inputs. |
+| Gm1 tail | ~60 nA | 75 nA (15 units) | A full-scale step (net 80 nA into X at the start of sampling) drove X within 55 mV of vdd at ss with 60 nA (func, ss); 75 nA keeps X's DM peak near 0.2 V (scratch run of func at ss). |
+| Rz | ~(1 + (C_X + C_G)/CH)/gm1 | ~1/gm1 (0.8 MOhm in mode 0) | Above the Rz-CH zero the loop gain flattens at about gm2*Rz; at 1.5/gm1 that stayed above 1 at full scale and the loop crossed at its high poles (stb: 39 deg at tt, +-full scale). |
+| vref_g | equal in both modes | follows the mode | vref_g sets Gm2's Iq through the G common mode; Iq is x10 in mode 1 like every other current. |
+| Gm2 Iq | 15-20 nA | ~19 nA (core 9.5 nA at tt) | Raises G at ff 70 C enough for CMFB_G's loop gain, and lowers x to ~2.1 (THD at ss); power stays under 250 nW (power bench). |
+| Gm2 core | (not sized) | 0.15u/8u, mirrors 0.5u/1u | Weak inversion up to the peaks at the G levels Gm1's loads allow (design notes 7, 8b, 8c). |
+
+## Changes for the corners and the drawn core
+
+These changes follow the schematic runs at ff (1.32 V, 70 C) and at the power-down exit, and the
+review of the first form of this plan (findings in the review table). Each is made in the circuit.
+No limit or bench is changed.
+
+### Room for G at fast and hot
+
+At ff the Gm2 core's VGS at 9.5 nA is 85 mV, and on the low-current side at full scale (about
+2 nA) it is about 20 mV (DC sweep of the 0.15u/8u core device). Gm1's NMOS loads sit on G and need
+about 4 UT (0.12 V at 70 C) to stay saturated, so the loop loses its gain where the signal is
+largest. The core device cannot give more VGS at 2 nA without leaving weak inversion at its
+42 nA peak.
+
+- The four core devices get a common source node `vs` instead of vss. `vs` is held by a flipped
+  voltage follower inside `abbisa_gm2`: an NMOS follower (0.15u/60u) with its gate on vref_x and
+  2.5 nA from vbp, and an NMOS shunt (0.15u/30u) driven from the follower's drain, which sinks the
+  core's whole current. `vs` = vref_x - VGS(follower), about 0.14 V in mode 0 at tt, ss and ff,
+  because vref_x (a PMOS level) and the NMOS VGS fall together at ff. X stays 0.15-0.3 V above `vs`.
+- `vs` is held, not a diode's voltage, so the sinh transfer is not compressed and G's CM does not
+  ride on the signal.
+- In mode 1 an NMOS on mode ties `vs` to vss: at ten times the current the core's VGS gives G
+  room by itself, and at ss, 1.08 V there is none to spare for a lift.
+- The vref_g replica stack in `abbisa_bias` ends on the same `vs` node. `abbisa_gm2` gets the
+  ports `vs`, `vbp`, `vref_x`, `mode` and `pd` (the follower's clamp), `abbisa_bias` the port `vs`,
+  and `abbisa_core` the ports `vs` and `mode`.
+
+### Common-mode accuracy
+
+CMFB_G's error is the load imbalance divided by its transconductance. Every current ratio of
+Gm1's loads and of CMFB_G is made of devices of the unit's width (1u), because narrower fingers
+missed the 1u units by up to 17 % across corners. CMFB_G moves about a quarter of each Gm1 load.
+The fixed part is sized once for all corners, at the centre of the spread. A CMFB_G with DC gain
+(a high-impedance vbn with its own compensation, or a level-shifted, saturated diode) is the next
+step if the +-10 mV of the start-up bench is not met.
+
+### Power-down exit
+
+When pd falls, the bias needs about 0.2 ms (vref_x, which charges its PMOS legs' wells from a
+2.5 nA leg current), but the S4 twin opened at once and the next sampling phase sent the input
+into an unbiased X. `abbisa_bias` gets an output `pdi`, the core's power-down:
+
+- A PMOS on vbp at about Iu/8 charges a 0.3 pF cap_cmim from 0. Two minimum NMOS in series reset
+  it while pd is high. A stacked inverter of long PMOS and minimum NMOS senses it. A Schmitt
+  trigger was tried and not kept, because its bistable range stopped ngspice's operating point.
+- pdi = NOT(NOR(pd, NOT timer)). pd drives the NOR directly, so pdi is high in power-down
+  whether or not the bias runs.
+- The delay (about 0.4 ms in mode 0, 40 us in mode 1) follows Iu, as vref_x does, and it also
+  runs after the supply ramp, because the cap starts from 0.
+- `pdi` drives the clock generator's pd (its input gate, ahead of the non-overlap loop: the cell
+  rests in its sampling state) and the S4 twin, so the inputs stay joined until the bias is back.
+  Gm1's G clamps and Gm2's follower clamp stay on pd, so the CM loops start with the bias. With
+  these clamps on pdi too, no bench's operating point converged. The bias block runs on pd.
+  `abbisa_core` gets the port `pdi` for the twin.
+
+### Floorplan of the drawn core
+
+The five leaves are drawn as separate Magic cells by one Tcl script, with the kit's device
+generators, each clean in DRC and LVS on its own. The core's assembly stays in SPICE in this step,
+and the nets between the leaves carry estimated wire loads sized from this floorplan.
+
+| Cell | Placement and matching |
+|---|---|
+| `abbisa_swcap` | The centre of the core. CH+ and CH- side by side as mirror images about the cell's axis, Rz+ and Rz- beside them, mirrored too. S1-S4 and the S2 dummies in one row above, mirrored, so that X, H and G carry equal parasitics on both sides. |
+| `abbisa_gm1` | Left of swcap, facing H and G. Input pair split into unit fingers in a common-centroid row (ABBA), dummies at the row ends; the NMOS load pairs (fixed and moved) common-centroid in their own rows; the tail beside the pair. |
+| `abbisa_gm2` | Right of swcap, facing G and X. The four core devices as a common-centroid quad (the two gp devices on one diagonal, the two gn devices on the other), the `vs` follower and shunt beside it; PMOS mirrors and the CM pair matched, each in a row with end dummies. |
+| `abbisa_cmfb_g` | Below gm1, on G and vbn. Each sense pair common-centroid, the diode stack beside the vbn port. |
+| `abbisa_cmfb_x` | Below gm2, on X and vbx. Each sense pair common-centroid; the vbx hold capacitor and its switch next to the vbx port. |
+
+Every cell has substrate ties within 20 um of every N+ area and tied wells, and every port
+labelled on metal. Nets between leaves run on Metal2 and Metal3. Their estimated loads are about
+0.1 fF per um of the distances between the cells' ports in this floorplan.
