@@ -50,3 +50,8 @@ test: netlist layout pytest
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossings of the corner ranges, run once outside CI (doc/crossings.md).
+.PHONY: crossings
+crossings: netlist layout
+	python3 crossings/run.py

@@ -21,7 +21,9 @@ Vinn sn inn 0
 Vamp outp lp 0
 Vamn outn ln 0
 * Load: a second abbisa_core held in its sampling state, with its own bias and supply
-VddL vddl 0 {vdd}
+* load_ramp = 1 (startup) ramps the load's supply with the IP's, as one chip's supply would rise
+.param load_ramp=0
+VddL vddl 0 PWL(0 {vdd*(1-load_ramp)} 10u {vdd})
 IrefL vddl irefl 5n
 RrefL vddl irefl 1G
 CrefL vddl irefl 50f

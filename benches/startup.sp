@@ -7,6 +7,9 @@ Abbisa startup: both CM loops and the held level after a supply ramp, a power-do
 * CM errors stay within +-10 mV and the held Iod within 1% of -40 nA; none if never.
 .param fs=20e3
 .include benches/fixture.inc
+* The load is the next stage on the same chip: its own source ramps with the IP's. (With the load
+* powered from t = 0, S3's leakage held the unpowered IP's X 0.48 mV above its 0 V supply.)
+.param load_ramp=1
 * The IP's supply, ramped, feeds the IP and iref only; mode and pd on sources of their own.
 Vdd vdd 0 PWL(0 0 10u {vdd})
 Vmode modep 0 PWL(0 {mode*vdd} 2.2m {mode*vdd} {2.2m+10n} {(1-mode)*vdd})

@@ -7,11 +7,16 @@ Abbisa stb_cmfb: common-mode loop gains by Tian's method, loops broken at vbn/vb
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(driver)/v(receiver), Ti = i(driver side)/i(receiver side).
 .param fs=20e3
 .param clkv=1
-* Hold: H floats on CH; its DC level comes from junction and switch leakage, which the operating
-* point cannot resolve. A 1 TOhm shunt on every node gives it one: at most 1.3 pA, under 1e-3 of the
-* smallest bias current, and at the loops' crossovers (>10 kHz) its admittance is under 1e-3 of a
-* 10 fF node's. The shunts stay for all three runs.
-.option rshunt=1e12
+* Hold: H floats on CH and vbx on CMFB_X's hold capacitor, and their DC levels come from leakage,
+* which the operating point cannot resolve. A 100 GOhm shunt on every node gives H one (at most
+* 13 pA, under 1e-2 of the smallest bias current; at the loops' crossovers, above 50 kHz, its
+* admittance is under 1e-2 of a 10 fF node's). With 1 TOhm, ff mode 1 found no hold-state point.
+* The shunts stay for all three runs.
+.option rshunt=1e11
+* vbx in hold: held at its sampling-state level through 1 GOhm (Vvbxh is set from the sampling
+* run). 1 nS is under 1e-2 of the hold capacitor's admittance at CMFB_G's crossover. Open otherwise.
+Vvbxh vbxh 0 0
+Rvbxh vbx vbxh 1e15
 .include benches/fixture.inc
 * The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
 Vdd vdd 0 {vdd}
@@ -45,6 +50,14 @@ let k = 0
 foreach st 1 0
   alterparam clkv = $st
   reset
+  if $st = 1
+    op
+    let vbx_samp = v(vbx)
+    set vbx_samp = "$&vbx_samp"
+  else
+    alter Vvbxh dc = $vbx_samp
+    alter Rvbxh resistance = 1e9
+  end
   alter Vig acmag=1
   alter Iig acmag=0
   ac dec 20 10 1g
@@ -77,6 +90,7 @@ foreach st 1 0
   echo "CMFB_G clkv=$st: crossover $&g_ugf Hz"
   let k = k + 1
   alter Iig acmag=0
+  alter Rvbxh resistance = 1e15
 end
 let pm_g_deg = min(pm_g[0], pm_g[1])
 let pm_g_samp = pm_g[0]

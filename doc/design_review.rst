@@ -2,7 +2,8 @@ Abbisa design review table
 ==========================
 
 One row per finding of the design reviews: the review of the plan (F1-F10), its second review
-(two cases), and the review of the changes for the corners and the drawn core (C1-C8). "Sign-off
+(two cases), the review of the changes for the corners and the drawn core (C1-C8), and the
+second reading of the revised changes (D1-D6). "Sign-off
 run" is ``signoff run signoff/abbisa.toml`` in CI; its figures are in the README's results table.
 Every figure names its run and whether it comes from the schematic or the extracted layout.
 
@@ -173,9 +174,11 @@ specification only, before the design work; the plan was revised on these findin
    * - C6 pdi delay margin and hysteresis
      - A slow timer ramp can toggle on clock feedthrough; a long supply ramp can outlast the delay.
      - medium
-     - Schmitt trigger on the timer; the delay follows Iu; the bench's 10 us supply ramp is far
-       shorter than the 0.4 ms delay.
-     - startup at every corner, both modes.
+     - The delay follows Iu, and the bench's 10 us supply ramp is far shorter than the 0.4 ms
+       delay. The Schmitt trigger first drawn on the timer was bistable in the operating point and
+       stopped it at several corners, so a plain inverter with a long PMOS stands there; the
+       clock stays stopped by pdi until the timer has crossed, so feedthrough cannot start it early.
+     - startup at every corner, both modes (sign-off run).
      - see startup
    * - C7 the core assembly is not drawn
      - The clock lines' coupling onto G is never extracted.
@@ -190,3 +193,65 @@ specification only, before the design work; the plan was revised on these findin
      - Kept mirrored, as the floorplan asks, because the hand estimate is far below the 1 nA row.
      - offset on the extracted swcap (sign-off run).
      - kept
+
+Second reading of the revised changes
+-------------------------------------
+
+The revised plan (the follower-held vs, pdi from the bias block, the floorplan) was read again,
+with the specification only, before the leaves were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 26 26 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - State
+   * - D1 follower saturation at ff
+     - The vs follower's VDS (its gate y less vs) is small at ff 70 C: 76 mV was measured, near
+       the 4 UT that saturation needs, so vs would fall with the core's current.
+     - medium
+     - No change yet: vs holds 0.135-0.146 V at every corner in mode 0, and G's room at ff is met
+       (func valid with the guard's G minimum 15 mV). A longer shunt (0.15u/60u) is the next
+       step if a crossing shows vs falling.
+     - stb_cmfb operating points at tt, ss, ff; func at ff; the Gm2 block row gm2_vs_loop.
+     - kept, watched
+   * - D2 mode-0 headroom at ss 1.08 V
+     - With vs lifted, the Gm1 pair and the CMFB_G tails have less VSD at ss 1.08 V on the signal
+       peaks.
+     - medium
+     - vs follows the NMOS VGS, so it is lowest (about 0.1 V) at ss 0 C, where the room is needed.
+     - func and thd20k at ss; crossings at ss 1.08 V 70 C (``doc/crossings.md``).
+     - shown at the locked corners
+   * - D3 mode change, timer reset and vs during pdi
+     - A mode change while running, a pd pulse that does not fully reset the timer, and vs while
+       pdi is high were not in the bench.
+     - medium
+     - The startup bench flips mode while running (2.2 ms) and pulses pd (1.0-1.2 ms); the timer
+       is reset by one NMOS on pd; the Gm2 clamp pulls the shunt gate to vss in power-down.
+     - startup at every corner, both modes (sign-off run).
+     - see startup
+   * - D4 CMFB_G has no DC gain
+     - A diode-load CMFB_G leaves a static G CM error of tens of mV over corners and modes.
+     - medium
+     - Not fixed: three attempts on the ratios are recorded (design note 26); a CMFB_G with DC
+       gain is the listed next step.
+     - stb_cmfb operating points; startup's +-10 mV criterion.
+     - open (pending)
+   * - D5 core assembly not drawn or extracted
+     - The coupling between leaves (clock lines onto G) is estimated, not extracted.
+     - high
+     - The leaves are drawn and extracted; the nets between them carry estimated loads sized from
+       the floorplan in ``spice/abbisa_core.spice``. The drawn assembly is listed.
+     - pending row core-assembly
+     - pending
+   * - D6 W/L written unclearly
+     - Some size comments gave a ratio without its W and L.
+     - low
+     - The size comments beside each device give W and L as drawn in the netlist.
+     - Read in ``xschem/src``; the layout size tables repeat the same W and L.
+     - fixed
+

@@ -3,9 +3,9 @@
 
     python3 doc/results_table.py [build/signoff/abbisa] [--note "which run"]
 
-Reads spec/table.md, which `signoff run` leaves in its build folder, and writes it into
-the README with a line naming the run. The figures are from the schematic netlists: no
-block of Abbisa is drawn yet. The README's table is generated; edit this script, not it.
+Reads spec/table.md, which `signoff run` leaves in its build folder (the whole cell's and the
+drawn leaves'), and writes both into the README with a line naming the run. The README's
+table is generated; edit this script, not it.
 """
 import argparse
 import re
@@ -31,6 +31,7 @@ def bench_times(spec):
 def main():
     p = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     p.add_argument("run", nargs="?", default="build/signoff/abbisa")
+    p.add_argument("--core", default="build/signoff/core", help="the drawn leaves' sign-off run")
     p.add_argument("--note", required=True, help="which run made the table (where, when)")
     a = p.parse_args()
     table = (ROOT / a.run / "spec" / "table.md")
@@ -39,11 +40,20 @@ def main():
     rows = table.read_text().strip()
     if not rows.startswith("| Row |"):
         sys.exit(f"error: {table} does not start with the table's header")
+    core = ROOT / a.core / "spec" / "table.md"
+    if not core.is_file():
+        sys.exit(f"error: no table at {core}: run `signoff run signoff/core.toml` first")
+    core_rows = core.read_text().strip()
     times = bench_times(ROOT / a.run / "spec")
-    text = (f"From {a.note}. Every figure is from the **schematic** netlists (xschem, in "
-            f"ngspice 45; no block is drawn yet), at the corners tt (1.2 V, 27 C), ss (1.08 V, "
-            f"0 C) and ff (1.32 V, 70 C). A row 'not measured' gave no value: it has no bench yet, or a run was voided by the node guard. What is unmet "
+    text = (f"From {a.note}. In ngspice 45, at the corners tt (1.2 V, 27 C), ss (1.08 V, 0 C) "
+            f"and ff (1.32 V, 70 C). The five core leaves (Gm1, Gm2, CMFB_G, CMFB_X, the "
+            f"switches with CH and Rz) are simulated from their **extracted layout** "
+            f"(capacitance only), the bias block and the clock generator from the **schematic**; "
+            f"the nets between the leaves carry estimated loads. A row 'not measured' gave no "
+            f"value: it has no bench yet, or a run was voided by the node guard. What is unmet "
             f"stands in `signoff/pending`.\n\n{rows}\n\n"
+            f"The drawn leaves' own rows (`signoff/core.toml`, extracted layout, clean in DRC and "
+            f"LVS):\n\n{core_rows}\n\n"
             f"Simulation time of each bench in that run (F8), from each run folder's deck and log "
             f"file times:\n\n{times}")
     readme = ROOT / "README.md"

@@ -11,4 +11,11 @@ if {[info exists env(LAYOUT_CELLS)] && $env(LAYOUT_CELLS) ne ""} {
 foreach leaf $leaves {
     source [file join $here $leaf.tcl]
 }
+
+# GDS of each leaf, for the layout plot
+foreach leaf $leaves {
+    load $leaf
+    select clear
+    gds write $leaf.gds
+}
 quit -noprompt

@@ -21,8 +21,4 @@ XM9 xp vbx vdd vdd sg13_lv_pmos w=0.65u l=4u ng=1  ; CM pair source, ~3.3 nA at 
 XM10 xn vbx vdd vdd sg13_lv_pmos w=0.65u l=4u ng=1 ; CM pair source, matched to XM9
 XM11 xp vbias vss vss sg13_lv_nmos w=1u l=4u ng=1  ; fixed unit sink 5 nA: gives the CM pair a +-5 nA range at X
 XM12 xn vbias vss vss sg13_lv_nmos w=1u l=4u ng=1  ; fixed unit sink, matched to XM11
-Cw1 ap vss 1f                                      ; estimated wire load
-Cw2 an vss 1f                                      ; estimated wire load
-Cw3 xp vss 2f                                      ; estimated wire load, X+
-Cw4 xn vss 2f                                      ; estimated wire load, X-
 .ends

@@ -146,10 +146,44 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
       mode 0/1), -24/+10 mV (ff), +9/+25 mV (ss); pm_cmfb_g 54.5 deg worst. Kept. The +-10 mV that
       the startup bench asks is not reached: a CMFB_G with DC gain (a high-impedance vbn with its
       own compensation) or a saturated diode (a level shift) is needed, and is listed.
-27. **Power-down exit**: the core's pd is now `pdi` from abbisa_bias, high until a ~0.6 nA timer
-    has charged 0.3 pF past a Schmitt trigger (about 0.4 ms in mode 0). A first netlist shared the
-    node name of the NOR's series node with the vbr replica stack (nr1), which pulled vbr to vdd
-    and drew 150 nA (block bench bias, tt); renamed.
+27. **Power-down exit**: the switches' pd twin and the clock generator now take `pdi` from
+    abbisa_bias, high until a ~0.6 nA timer has charged 0.3 pF past an inverter's threshold (about
+    0.4 ms in mode 0; startup at tt shows the cell ready ~0.2 ms after pd falls). A first netlist
+    shared the node name of the NOR's series node with the vbr replica stack (nr1), which pulled
+    vbr to vdd and drew 150 nA (block bench bias, tt); renamed. A Schmitt trigger on the timer was
+    bistable in the operating point and stopped it at several corners, and the Gm1 and Gm2 clamps
+    on `pdi` stopped every operating point (the clamps and the bias loop then wait on each other),
+    so the inverter stays and the clamps stay on pd.
 28. **pm_fs_deg 419 deg at ss mode 0** (stb, sign-off sim): cph unwraps from DC, and at full scale
     the loop's phase started a turn away, so 180 + phase read 419. stb and stb_cmfb now bring each
     margin into -180..180 deg; the same loop reads 59 deg.
+29. **The drawn leaves were simulated from their schematics** in signoff/abbisa.toml: a [[cell]]
+    with a `netlist` key is included as that netlist, and the layout key was then not used (each
+    run's cells.spice lists what was simulated). The `netlist` key is gone from the four drawn
+    leaves, so their extracted layout is simulated; every figure before this note is from the
+    schematic. First figure on the extracted leaves: pm_cmfb_g 49.9 deg at tt mode 0 (stb_cmfb,
+    sign-off sim), 51.7 deg on the schematic.
+30. **stb_cmfb found no hold-state operating point at ff mode 1** (gmin, source stepping and the
+    transient fallback all failed). In hold, H floats on CH and vbx on CMFB_X's hold capacitor,
+    so their DC levels are set only by leakage and the 1 TOhm node shunts. With vbx left to the
+    shunt it fell, the CM pair turned fully on and X rose to 1.29 V in the points that did
+    converge (scratch runs). Fix: vbx is held at its sampling-state level through 1 GOhm in the
+    hold run, and the shunts are 100 GOhm, which puts H at 0.33 V (0.32 V while sampling) at ff
+    mode 1. The hold-state margin read 48.6-52.3 deg over the converged variants (scratch runs),
+    and the bench now gives 53.4 deg in hold and 59.4 deg sampling at ff mode 1, every operating
+    point by gmin stepping (stb_cmfb, sign-off sim, extracted leaves).
+
+## Layout
+
+31. **Gm2: LVS found vs shorted to mode.** The mode switch XM18 was drawn gate down, and its drain
+    drop passed over the gate's own Via1 (0.3 um off the contact). The clamp and the mode switch
+    are now drawn gates up (signoff extract on core.toml).
+32. **DRC on the narrow devices** (Gm2, signoff run on core.toml): M1.b on every 0.15 um device
+    (the generator's gate-contact Metal1 came within 0.13 um of the source and drain pads; fixed
+    with `gate_to_polycont 0.35`), M1.d where a 0.15 um device's contact Metal1 is dropped to
+    Metal2 (0.063 um2, lengthened away from the gate), and M2.b where a drop at the contact's x
+    passes the gate's Metal2 strip at 0.20 um (drops moved 20 nm outwards).
+33. **Gm2 diode nodes unequal in the first floorplan**: extracted, ap was 4.0 fF and an 9.2 fF, the
+    an track three times longer and between the X tracks. Side n of the core is now a shifted copy
+    of side p, the mirrors are centred over the core's axis, and the tracks run xp, ap, an, xn:
+    ap 4.6 fF, an 4.3 fF, xp 12.1 fF, xn 10.8 fF (signoff extract).
