@@ -1,7 +1,7 @@
 Abbisa droop: held-current droop over 25 us after a full-scale sample, clock held low 40 us
 * Hand-written bench; the row runs at ff (1.32 V, 70 C). +40 nA / -40 nA per side is sampled for
 * four periods; the fifth sampling phase ends at 4.5*tper and the clock then stays low for 40 us.
-* Record droop.dat; measure.droop prints droop_na = abs(Iod(t_h + 26 us) - Iod(t_h + 1 us)).
+* Record droop.dat (with G+ and G-); measure.droop prints droop_na = abs(Iod(t_h + 26 us) - Iod(t_h + 1 us)).
 .param fs=20e3 mode=0
 .include benches/fixture.inc
 * The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
@@ -32,8 +32,11 @@ run
 let vclk = v(clk)
 let iod = vamp#branch - vamn#branch
 let iin = vinp#branch - vinn#branch
+* G+ and G- go into the record too, for the hold-phase plot (doc/plot_hold.py)
+let gp = v(xip.gp)
+let gn = v(xip.gn)
 set wr_singlescale
 set wr_vecnames
-wrdata droop.dat vclk iod iin
+wrdata droop.dat vclk iod iin gp gn
 .endc
 .end

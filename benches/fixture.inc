@@ -6,8 +6,10 @@
 * sources (Iinp from 0 into node sp, Iinn from 0 into node sn, in+ = -in-), and the analysis.
 .include spice/abbisa_core.spice
 .param tper={1/fs}
-* iref: ideal 5 nA hung from the IP's vdd, with its 1 GOhm || 50 fF
-Iref vdd iref 5n
+* iref: ideal 5 nA hung from the IP's vdd, with its 1 GOhm || 50 fF; with supply_ramp = 1 it rises
+* with the supply, as a reference powered from the same rail would
+.param supply_ramp=0
+Iref vdd iref PWL(0 {5n*(1-supply_ramp)} 10u 5n)
 Rref vdd iref 1G
 Cref vdd iref 50f
 * Inputs: the ideal sources' own impedance 1 GOhm || 20 fF, a 0 V ammeter on each
@@ -21,10 +23,9 @@ Vinn sn inn 0
 Vamp outp lp 0
 Vamn outn ln 0
 * Load: a second abbisa_core held in its sampling state, with its own bias and supply
-* load_ramp = 1 (startup) ramps the load's supply with the IP's, as one chip's supply would rise
-.param load_ramp=0
-VddL vddl 0 PWL(0 {vdd*(1-load_ramp)} 10u {vdd})
-IrefL vddl irefl 5n
+* supply_ramp = 1 (startup) ramps the load's supply and reference with the IP's, as on one chip
+VddL vddl 0 PWL(0 {vdd*(1-supply_ramp)} 10u {vdd})
+IrefL vddl irefl PWL(0 {5n*(1-supply_ramp)} 10u 5n)
 RrefL vddl irefl 1G
 CrefL vddl irefl 50f
 XbiasL vddl 0 irefl modep 0 vbpl vbiasl vbrl vrefgl vrefxl vsl pdil abbisa_bias

@@ -17,7 +17,9 @@ Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
 Iinp 0 sp 0
 Iinn 0 sn 0
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vamp#branch vamn#branch
-.tran 20n {8*tper+1u}
+* Step capped at 200 ns: at tt (two seeds) ioff_na matched the 20 ns run within 6e-5 nA, in 52 s
+* instead of 130 s.
+.tran 20n {8*tper+1u} 0 200n
 .control
 set num_threads=1
 run

@@ -19,7 +19,9 @@ Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
 Iinp 0 sp SIN(0 {amp} {fin})
 Iinn 0 sn SIN(0 {-amp} {fin})
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vdd#branch
-.tran 20n {42*tper}
+* Step capped at 200 ns: at tt power_nw matched the 20 ns run within 0.01 nW, in 244 s instead
+* of 659 s.
+.tran 20n {42*tper} 0 200n
 .control
 set num_threads=1
 run

@@ -7,15 +7,17 @@ Abbisa startup: both CM loops and the held level after a supply ramp, a power-do
 * CM errors stay within +-10 mV and the held Iod within 1% of -40 nA; none if never.
 .param fs=20e3
 .include benches/fixture.inc
-* The load is the next stage on the same chip: its own source ramps with the IP's. (With the load
-* powered from t = 0, S3's leakage held the unpowered IP's X 0.48 mV above its 0 V supply.)
-.param load_ramp=1
+* The load, both references, the mode pin and the clock are on the same chip as the IP: each rises
+* with the supply. (With the load powered from t = 0, S3's leakage held the unpowered IP's X 0.48 mV
+* above its 0 V supply; with iref and the clock on, X and G sat 0.1 nV above it.)
+.param supply_ramp=1
 * The IP's supply, ramped, feeds the IP and iref only; mode and pd on sources of their own.
 Vdd vdd 0 PWL(0 0 10u {vdd})
-Vmode modep 0 PWL(0 {mode*vdd} 2.2m {mode*vdd} {2.2m+10n} {(1-mode)*vdd})
+Vmode modep 0 PWL(0 0 10u {mode*vdd} 2.2m {mode*vdd} {2.2m+10n} {(1-mode)*vdd})
 Vpd pdp 0 PWL(0 0 1.0m 0 {1.0m+10n} {vdd} 1.2m {vdd} {1.2m+10n} 0)
-* Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling.
-Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})
+* Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. It stays low until
+* the supply is up and rises first at 20 us.
+Vclks clks 0 PULSE(0 {vdd} 20u 5n 5n {tper/2-10n} {tper})
 Rclk clks clk 10k
 .include spice/abbisa.spice
 Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
@@ -26,7 +28,9 @@ Iinp 0 sp PWL(0 0 100u 0 110u 20n)
 Iinn 0 sn PWL(0 0 100u 0 110u -20n)
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn)
 + v(xip.vref_g) v(xip.vref_x) vamp#branch vamn#branch vinp#branch vinn#branch
-.tran 50n 3.201m
+* Step capped at 200 ns: at tt the record matched the 50 ns run within 0.001 nA and 2 uV (CM),
+* in 397 s instead of 644 s.
+.tran 50n 3.201m 0 200n
 .control
 set num_threads=1
 run

@@ -41,7 +41,7 @@ Iinn 0 sn {-idc_fs*ifs}
 set num_threads=1
 let pm_list = vector(3)
 let ugf_list = vector(3)
-let gm_list = vector(3)
+let gm_zero = vector(2)
 let k = 0
 foreach sgn 0 1 -1
   alterparam idc_fs = $sgn
@@ -68,12 +68,19 @@ foreach sgn 0 1 -1
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+* cph unwraps from DC, where the full-scale loops can start a turn away: refer the phase to its DC turn
+  let tph = tph - 360*floor((tph[0] + 180)/360)
   meas ac s_ugf when tdb=0 fall=1
   meas ac s_ph find tph at=s_ugf
-  meas ac s_f180 when tph=-180 fall=1
-  meas ac s_gm find tdb at=s_f180
+* gain margin at zero input only: at full scale the phase first rises by about a half turn near
+* 20 kHz (stb at tt), so in this frame it need not fall through -180 above the crossover
+  if $sgn = 0
+    meas ac s_f180 when tph=-180 fall=1
+    meas ac s_gm find tdb at=s_f180
+    let gm_zero[0] = -s_gm
+  end
   let pm_k = 180 + s_ph
-* cph unwraps from DC, where the full-scale loops can start a turn away: bring the margin into -180..180
+* and the margin into -180..180 in any case
   if pm_k > 180
     let pm_k = pm_k - 360
   end
@@ -82,15 +89,14 @@ foreach sgn 0 1 -1
   end
   let pm_list[k] = pm_k
   let ugf_list[k] = s_ugf
-  let gm_list[k] = -s_gm
   let k = k + 1
 end
 let pm_deg = pm_list[0]
 let ugf_hz = ugf_list[0]
-let gm_db = gm_list[0]
 let pm_fs_deg = min(pm_list[1], pm_list[2])
 echo "pm_deg = $&pm_deg"
 echo "ugf_hz = $&ugf_hz"
+let gm_db = gm_zero[0]
 echo "gm_db = $&gm_db"
 echo "pm_fs_deg = $&pm_fs_deg"
 let pm_pos = pm_list[1]

@@ -4,7 +4,7 @@
 # of devices in the vbn diode stack, XM7 at its top
 set cmfbg_size [dict create \
     tail        {1 8} \
-    sense       {0.5 4} \
+    sense       {2 1} \
     stack       {1 4} \
     stack_count 4]
 

@@ -19,12 +19,27 @@ non-overlapping clock generator complete the cell.
  inn ──o/ o──┼── xn ──o/ o── hn ──[Rz]──||── gn                                            gp up => more current into xp
    └─o/ o─┘  │                       CH (cap_cmim)   CMFB_G: CM(gp, gn) vs vref_g -> Gm1's moved loads, always on
   S4 (phi2)  └──o/ o── outp/outn   S3 (phi2)         CMFB_X: CM(xp, xn) vs vref_x -> Gm2's CM pair, held in hold
- abbisa_bias: iref, mode (x1/x10), pd -> vbp, vbias, vbr, vref_g, vref_x
- abbisa_clkgen: clk, pd -> phi1, phi1e (falls first), phi2 (non-overlapping)
+ abbisa_bias: iref, mode (x1/x10), pd -> vbp, vbias, vbr, vref_g, vref_x, vs (Gm2's common source), pdi
+ abbisa_clkgen: clk, pdi -> phi1, phi1e (falls first), phi2 (non-overlapping)
 ```
 
-Pins of `abbisa` (spice/abbisa.spice): vdd vss inp inn outp outn clk iref mode pd. clk high =
-sampling; iref 5 nA into the pin; mode 1 = every current x10 (200 kS/s); pd 1 = off.
+Pins of `abbisa` (spice/abbisa.spice):
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08-1.32 V |
+| inp, inn | input | differential current input (in+ = -in-) |
+| outp, outn | output | held differential current, inverted, into the next stage |
+| clk | input | high = sampling, 50 % duty |
+| iref | input | 5 nA reference current into the pin |
+| mode | input | 1 = every current x10 (200 kS/s) |
+| pd | input | 1 = off |
+
+Inside the cell, pdi from the bias block stays high after pd falls until a timer has run out
+(about 0.4 ms in mode 0), so the clock generator and the switches' power-down twin keep the cell
+in its resting state until the bias is back. The Gm2 core's common source vs is held about 0.14 V
+above vss by a flipped voltage follower in mode 0, which gives G room at ff 70 C, and is tied to
+vss in mode 1.
 
 ## Results
 
@@ -67,13 +82,15 @@ Simulation time of each bench in that run (F8), from each run folder's deck and 
 
 ## Set-up
 
-Tools: ngspice 45, xschem, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command this project is judged by. Only a last line
-reading SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the
-pending list (`signoff/pending`).
+Tools: ngspice 45, xschem, Magic and Netgen, KLayout (the kit's DRC deck), Python 3 with numpy,
+scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command this
+project is judged by. Only a last line reading SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed is on the pending list (`signoff/pending`).
 
     make sim BENCH=func CORNER=tt     # simulate the cell at typical: the held-level pattern
-    make test                         # the tests: netlists from source, pytest, signoff run
+    make layout                       # draw the five core leaves in Magic (build/layout)
+    make test                         # the tests: netlists and layouts from source, pytest, signoff run
+    make crossings                    # block benches at the crossings of the ranges (outside CI)
 
 `.ci/run` installs what it needs and runs `make test`.
 
@@ -82,14 +99,24 @@ pending list (`signoff/pending`).
 - `xschem/src/NAME.cir`: each leaf cell written by hand as a commented SPICE subcircuit, the
   reason for each size beside the device; `xschem/NAME.sch`: its schematic, typed out by
   `xschem/gen_sch.py` (generated; `make schematics`); `build/netlist/NAME.spice`: the netlist
-  xschem makes from the schematic (`make netlist`), which every bench simulates.
-- `spice/abbisa_core.spice`, `spice/abbisa.spice`: the two levels above, hand-written.
+  xschem makes from the schematic (`make netlist`).
+- `layout/`: the Magic Tcl scripts that draw the core's five leaves (`core.tcl` sources
+  `lib.tcl` and one script per leaf) with the kit's device generators. The drawn leaves are
+  simulated from their extraction (capacitance only) in every locked row; the bias block and the
+  clock generator from their schematics. `doc/core_layout.png` is made by `doc/plot_layout.py`
+  (KLayout, `$PYTHON_EXE doc/plot_layout.py` after `make layout`).
+- `spice/abbisa_core.spice`, `spice/abbisa.spice`: the two levels above, hand-written; the nets
+  between the leaves carry estimated wire loads sized from the floorplan.
 - `benches/`: plain ngspice decks, one per row of the specification (`fixture.inc`: sources with
   their real impedances and the load, a second abbisa_core held in its sampling state;
-  `guard.inc`: the node-range guard); `benches/blocks/`: block benches.
+  `guard.inc`: the node-range guard); `benches/blocks/`: block benches, one per leaf.
 - `measure/`: THD, function error, droop and settling from bench records (Python), tested by
   `tests/`.
-- `signoff/`: `abbisa.limits.toml` (the specification's locked rows, copied unchanged),
-  `abbisa.toml` (cells, benches, the project's own rows), `pending` (every open item).
-- `doc/design-notes.md` (failures met, causes, fixes), `doc/review.md` (design-review
-  findings and where each is shown), `doc/architecture-changes.md`.
+- `signoff/`: `abbisa.limits.toml` and `core.limits.toml` (the specification's locked files,
+  copied unchanged), `abbisa.toml` (cells, benches, the project's own rows), `core.toml` (the
+  drawn leaves: DRC, LVS, extraction and one row per leaf), `pending` (every open item).
+- `faults/`: planted bugs, each a patch that a `[[fault]]` entry applies to a copy.
+- `crossings/`: the configuration and script of `make crossings`; its table is
+  `doc/crossings.md` (generated).
+- `doc/design-notes.md` (failures met, causes, fixes), `doc/design_review.rst` (the review
+  findings, their fixes and the runs that cover them), `doc/architecture-changes.md`.

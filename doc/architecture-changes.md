@@ -10,7 +10,7 @@ Each change was made on a simulation named in `doc/design-notes.md`.
 | `abbisa_swcap` ports | ... phi1 phi1e phi2 vbr | ... phi1 phi1e phi2 vbr **pd** | In power-down the cell rests in its sampling state (phi1, phi1e on); an NMOS on pd beside S4 joins inp to inn, so an input current still circulates (design note 22). |
 | `abbisa_core` ports | ... vbn vbn2 vbx vbx2 | ... vbn vbn2 vbx vbx2 **pd** | Carries pd to Gm1 and the switches. In abbisa_core, vbn and vbx are the CMFB outputs (driving side), vbn2 and vbx2 the driven side; gp, gn are Gm1's outputs, gp2, gn2 Gm2's inputs. |
 | Gm1 tail | ~60 nA | 75 nA (15 units) | A full-scale step (net 80 nA into X at the start of sampling) drove X within 55 mV of vdd at ss with 60 nA (func, ss); 75 nA keeps X's DM peak near 0.2 V (scratch run of func at ss). |
-| Rz | ~(1 + (C_X + C_G)/CH)/gm1 | ~1/gm1 (0.8 MOhm in mode 0) | Above the Rz-CH zero the loop gain flattens at about gm2*Rz; at 1.5/gm1 that stayed above 1 at full scale and the loop crossed at its high poles (stb: 39 deg at tt, +-full scale). |
+| Rz | ~(1 + (C_X + C_G)/CH)/gm1 | 2.5u/4u, ~1.4 MOhm in mode 0 | First ~1/gm1 (5u/4u, 0.7 MOhm): above the Rz-CH zero the loop gain flattens at about gm2*Rz, and at 1.5/gm1 the first Gm2 crossed at its high poles at full scale (stb: 39 deg at tt). On the extracted leaves 0.7 MOhm left a right-half-plane zero near 0.7 MHz at zero input (41 deg at ss); 1.4 MOhm gives 56-77 deg (design note 31). |
 | vref_g | equal in both modes | follows the mode | vref_g sets Gm2's Iq through the G common mode; Iq is x10 in mode 1 like every other current. |
 | Gm2 Iq | 15-20 nA | ~19 nA (core 9.5 nA at tt) | Raises G at ff 70 C enough for CMFB_G's loop gain, and lowers x to ~2.1 (THD at ss); power stays under 250 nW (power bench). |
 | Gm2 core | (not sized) | 0.15u/8u, mirrors 0.5u/1u | Weak inversion up to the peaks at the G levels Gm1's loads allow (design notes 7, 8b, 8c). |
@@ -57,9 +57,10 @@ When pd falls, the bias needs about 0.2 ms (vref_x, which charges its PMOS legs'
 2.5 nA leg current), but the S4 twin opened at once and the next sampling phase sent the input
 into an unbiased X. `abbisa_bias` gets an output `pdi`, the core's power-down:
 
-- A PMOS on vbp at about Iu/8 charges a 0.3 pF cap_cmim from 0. Two minimum NMOS in series reset
-  it while pd is high. A stacked inverter of long PMOS and minimum NMOS senses it. A Schmitt
-  trigger was tried and not kept, because its bistable range stopped ngspice's operating point.
+- A PMOS on vbp at about Iu/8 charges a 0.3 pF cap_cmim from 0. One minimum NMOS on pd resets
+  it (a series pair left a floating node that stopped the operating point). An inverter of one
+  long PMOS and a minimum NMOS senses it. A Schmitt trigger was tried and not kept, because its
+  bistable range stopped ngspice's operating point.
 - pdi = NOT(NOR(pd, NOT timer)). pd drives the NOR directly, so pdi is high in power-down
   whether or not the bias runs.
 - The delay (about 0.4 ms in mode 0, 40 us in mode 1) follows Iu, as vref_x does, and it also
@@ -80,7 +81,7 @@ and the nets between the leaves carry estimated wire loads sized from this floor
 |---|---|
 | `abbisa_swcap` | The centre of the core. CH+ and CH- side by side as mirror images about the cell's axis, Rz+ and Rz- beside them, mirrored too. S1-S4 and the S2 dummies in one row above, mirrored, so that X, H and G carry equal parasitics on both sides. |
 | `abbisa_gm1` | Left of swcap, facing H and G. Input pair split into unit fingers in a common-centroid row (ABBA), dummies at the row ends; the NMOS load pairs (fixed and moved) common-centroid in their own rows; the tail beside the pair. |
-| `abbisa_gm2` | Right of swcap, facing G and X. The four core devices as a common-centroid quad (the two gp devices on one diagonal, the two gn devices on the other), the `vs` follower and shunt beside it; PMOS mirrors and the CM pair matched, each in a row with end dummies. |
+| `abbisa_gm2` | Right of swcap, facing G and X. The four core devices in one row as ABBA (the two gp devices outside, the two gn devices inside) between dummies, the `vs` follower and shunt in the rows below; the PMOS mirrors as mirror images about the core's axis, the CM pair and the fixed sinks as adjacent pairs, each row with end dummies. |
 | `abbisa_cmfb_g` | Below gm1, on G and vbn. Each sense pair common-centroid, the diode stack beside the vbn port. |
 | `abbisa_cmfb_x` | Below gm2, on X and vbx. Each sense pair common-centroid; the vbx hold capacitor and its switch next to the vbx port. |
 

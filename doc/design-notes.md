@@ -172,18 +172,68 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     mode 1. The hold-state margin read 48.6-52.3 deg over the converged variants (scratch runs),
     and the bench now gives 53.4 deg in hold and 59.4 deg sampling at ff mode 1, every operating
     point by gmin stepping (stb_cmfb, sign-off sim, extracted leaves).
+31. **pm_loop 41 deg at ss mode 0 on the extracted leaves** (stb, sign-off sim; 51.6 deg on the
+    schematic): the extracted wiring on G, X and the Gm2 mirror nodes lowered the non-dominant
+    poles by a few per cent each, and the loop lost ~10 deg at 0.1-1 MHz (Tian's T of both
+    netlists side by side, stb at tt, scratch). Swapping any single leaf back to its schematic
+    moved the margin by under 4 deg: the loss is spread over the leaves. At zero input Rz (5u/4u,
+    ~0.7 MOhm) was well under 1/gm2 (~2.3 MOhm), which leaves a right-half-plane zero near
+    0.7 MHz. Fix: Rz 2.5u/4u (~1.4 MOhm); with a scratch sweep of Rz's width on the extracted
+    netlist (5u 41 deg, 3.5u 50 deg, 2.5u 62 deg at ss mode 0; full scale and mode 1 at least
+    60 deg), then on the redrawn swcap pm_loop is 56.3-77.5 deg and pm_loop_fs 56.1-114 deg
+    over tt, ss, ff and both modes (stb, sign-off sim, extracted leaves).
+32. **stb printed no figure when the full-scale phase never fell through -180** (stb at tt on the
+    extracted leaves): at full scale the phase first rises by about a half turn near 20 kHz, so
+    the gain-margin measure found no crossing and voided the run. The gain margin is now
+    measured at zero input only (gm_db is printed, not a row), and the phase is referred to its
+    turn at DC before the margin is read.
+33. **Droop 1.12 nA at ff on the extracted leaves** (droop, sign-off sim; 0.073 nA on the
+    schematic, same Rz). G holds (DM constant within 0.6 mV over the hold) and so does H; the
+    error is the load's settling. When S3 closes, the load (a second core, sampling) takes the
+    full-scale step: its Gm1 slews G for ~0.6 us, and its X, which is the IP's X, then returns
+    from -112 mV DM with a slow tail (20-40 mV/us at t_h + 1 us). The IP's X node (about 28 fF a
+    side extracted) passes C dV/dt, ~0.5 nA a side, into the ammeters at the start of the droop
+    window. Leaf swaps back to the schematic (scratch): only Gm2's drops it much (0.53 nA).
+    - Attempt 1: Gm2 mirrors 0.5u/0.5u (scratch, extracted netlist edited): 1.27 nA. Not kept.
+    - Attempt 2: Rz back to 5u/4u on the extracted netlist (scratch): 0.90 nA. Not kept.
+    - Attempt 3: CH 8u x 8u (~0.1 pF) on the extracted netlist (scratch): 0.34 nA, but pm_loop
+      fell to 41 deg at ss and 45 deg at tt (stb, scratch). CH 9u x 9u gave 0.82 nA. Not kept.
+    With the leaves' parasitic capacitors taken out of the extracted netlist (scratch) the droop
+    is 0.054 nA; without those on X alone 0.45 nA, on G alone 0.65 nA, and taking out the
+    X-to-G coupling of the Gm2 tracks (0.67 fF on gp-xp, 0.014 fF on gn-xn) changed nothing.
+    The row stays open with 1.12 nA: the next step is a loop that settles a full-scale step in
+    well under 1 us at ff (CH and Rz retuned together) or less X capacitance.
+37. **CMFB_G's tails in triode at ss, 1.08 V** (stb operating points on the extracted leaves): with
+    `vs` lifting G to 0.46 V (0.53 V on G- at full scale), the PMOS sense pairs (0.5u/4u at
+    1.25 nA) put their sources at ~1.06 V, ~20 mV under vdd. The sense devices are now 2u/1u
+    (W/L 2, same area, so the same offset): |VGS| ~85 mV lower. pm_cmfb_g 49.9-66.6 deg and
+    pm_cmfb_x 70.4-86.4 deg over tt, ss, ff and both modes, every operating point by gmin
+    stepping (stb_cmfb, sign-off sim, extracted leaves); thd20k at ss did not change (-47.1 dBc).
+
+## CI time
+
+The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
+on the schematic). Three benches that average or settle over many clock periods now cap the step
+at 200 ns instead of at TSTEP; thd20k, thd200k, func and droop keep 20 ns. Each was compared once
+with the 20 ns run on the same netlist (sign-off sim, extracted leaves):
+
+| Bench | Figure, 20 ns | Figure, 200 ns cap | Time, 20 ns | Time, 200 ns cap |
+|---|---|---|---|---|
+| power (tt) | 243.876 nW | 243.881 nW | 659 s | 244 s |
+| offset (tt, seeds 1 and 2) | -0.00603, -0.00391 nA | -0.00605, -0.00397 nA | 130 s | 52 s |
+| startup (tt, mode 0) | CM errors and Iod within 2 uV and 0.001 nA over the record | | 644 s | 397 s |
 
 ## Layout
 
-31. **Gm2: LVS found vs shorted to mode.** The mode switch XM18 was drawn gate down, and its drain
+34. **Gm2: LVS found vs shorted to mode.** The mode switch XM18 was drawn gate down, and its drain
     drop passed over the gate's own Via1 (0.3 um off the contact). The clamp and the mode switch
     are now drawn gates up (signoff extract on core.toml).
-32. **DRC on the narrow devices** (Gm2, signoff run on core.toml): M1.b on every 0.15 um device
+35. **DRC on the narrow devices** (Gm2, signoff run on core.toml): M1.b on every 0.15 um device
     (the generator's gate-contact Metal1 came within 0.13 um of the source and drain pads; fixed
     with `gate_to_polycont 0.35`), M1.d where a 0.15 um device's contact Metal1 is dropped to
     Metal2 (0.063 um2, lengthened away from the gate), and M2.b where a drop at the contact's x
     passes the gate's Metal2 strip at 0.20 um (drops moved 20 nm outwards).
-33. **Gm2 diode nodes unequal in the first floorplan**: extracted, ap was 4.0 fF and an 9.2 fF, the
+36. **Gm2 diode nodes unequal in the first floorplan**: extracted, ap was 4.0 fF and an 9.2 fF, the
     an track three times longer and between the X tracks. Side n of the core is now a shifted copy
     of side p, the mirrors are centred over the core's axis, and the tracks run xp, ap, an, xn:
     ap 4.6 fF, an 4.3 fF, xp 12.1 fF, xn 10.8 fF (signoff extract).
