@@ -28,6 +28,6 @@ VddL vddl 0 PWL(0 {vdd*(1-supply_ramp)} 10u {vdd})
 IrefL vddl irefl PWL(0 {5n*(1-supply_ramp)} 10u 5n)
 RrefL vddl irefl 1G
 CrefL vddl irefl 50f
-XbiasL vddl 0 irefl modep 0 vbpl vbiasl vbrl vrefgl vrefxl vsl pdil abbisa_bias
+XbiasL vddl 0 irefl modep 0 vbpl vbiasl vbrl vrefgl vrefxl pdil abbisa_bias
 XL vddl 0 lp ln lp ln vddl vddl 0 vbpl vbiasl vbrl vrefgl vrefxl
-+ gpl gnl gpl gnl vbnl vbnl vbxl vbxl 0 vsl modep 0 abbisa_core
++ gpl gnl gpl gnl vbnl vbnl vbxl vbxl 0 0 abbisa_core

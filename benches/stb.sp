@@ -21,12 +21,12 @@ Vclks clks 0 {vdd}
 Rclk clks clk 10k
 * The bias block's pdi is 0 in the steady state these loop gains are taken at: the clock generator and
 * the S4 twin take it from the pd source, so the operating point does not hang on the timer's nA node.
-Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x vs pdib abbisa_bias
+Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x pdib abbisa_bias
 Cpdib pdib 0 5f
 Xclk vdd 0 clk pdp phi1 phi1e phi2 abbisa_clkgen
 .nodeset v(phi1)={vdd} v(phi1e)={vdd} v(phi2)=0
 Xcore vdd 0 inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
-+ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp vs modep pdp abbisa_core
++ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp pdp abbisa_core
 * the CM loops stay closed here
 Vjn vbn vbn2 0
 Vjx vbx vbx2 0

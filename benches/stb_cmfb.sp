@@ -27,12 +27,12 @@ Vclks clks 0 {clkv*vdd}
 Rclk clks clk 10k
 * The bias block's pdi is 0 in the steady state these loop gains are taken at: the clock generator and
 * the S4 twin take it from the pd source, so the operating point does not hang on the timer's nA node.
-Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x vs pdib abbisa_bias
+Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x pdib abbisa_bias
 Cpdib pdib 0 5f
 Xclk vdd 0 clk pdp phi1 phi1e phi2 abbisa_clkgen
 .nodeset v(phi1)={clkv*vdd} v(phi1e)={clkv*vdd} v(phi2)={(1-clkv)*vdd}
 Xcore vdd 0 inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
-+ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp vs modep pdp abbisa_core
++ gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp pdp abbisa_core
 Vjp gp2 gp 0
 Vjn gn2 gn 0
 * Tian probes on both CM loops (zero when not used)

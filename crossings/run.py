@@ -25,7 +25,7 @@ EXPECTED_ROWS = {
     "swcap": ["swcap_charge"],
     "cmfb_g": ["cmfb_g_range"],
     "cmfb_x": ["cmfb_x_hold"],
-    "gm2": ["gm2_vs_loop"],
+    "gm2": ["gm2_iq"],
     "stb": ["pm_loop", "pm_loop_fs"],
 }
 

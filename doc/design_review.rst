@@ -34,8 +34,10 @@ Review of the plan
      - Gm2 inverting: CH gives positive feedback in hold and G rails in about 1 us.
      - high
      - Gm1 inverting per side, Gm2 non-inverting into X; CH is Gm1's Miller capacitor.
-     - func at tt: both signs held (sign-off run); the hold-phase G waveform plot is not made yet.
-     - shown; plot pending
+     - func at tt: both signs held (sign-off run). ``doc/hold_g.png`` (made by
+       ``doc/plot_hold.py`` from the droop record of the CI run, extracted leaves): G+ and G-
+       stay flat through the 40 us hold at ff.
+     - shown
    * - F3 stability near full scale
      - At 40 nA gm2 exceeds gm1 and the RHP zero gm1/CH falls below the crossover.
      - high
@@ -63,9 +65,11 @@ Review of the plan
      - startup bench in both modes with a supply ramp, a pd exit and a mode flip, settled only
        within +-10 mV of both CM references and 1 % of the held level; pdi holds the core down
        until the bias is back.
-     - startup at every corner, both modes (sign-off run); the run with iref removed is listed
-       below.
-     - open: the CM errors at ff exceed +-10 mV (pending)
+     - startup at every corner, both modes (sign-off run). The run with iref removed (startup at
+       tt, mode 0, the fixture's Iref and its 1 GOhm || 50 fF left out, sign-off sim outside CI, on
+       the netlist that still had the vs follower) gave no figure: the node guard voided it (inp
+       2.33 V above vdd).
+     - open: the CM errors exceed +-10 mV (pending)
    * - F7 noise budget
      - 28 pA rms was given to noise alone, while SNDR includes distortion.
      - medium
@@ -140,23 +144,25 @@ specification only, before the design work; the plan was revised on these findin
      - A diode's vs rises about 32 mV with the signal: either G's CM rides on it, or the transfer
        is compressed and G swings 1.5 times more, leaving no margin at ff.
      - high
-     - vs from a flipped voltage follower: held, not signal-dependent.
-     - stb_cmfb operating points at tt, ss, ff (vs 0.135-0.146 V, mode 0); thd20k at every corner.
-     - fixed
+     - vs from a flipped voltage follower was built instead. It was removed again: the follower
+       let vs lag the core's total current and cost 7-13 dB of THD (design note 38). The core's
+       sources are on vss, and G's room at ff comes from Gm1's loads and CMFB_G.
+     - thd20k at every corner (sign-off run); func at ff (G's minimum on the full-scale step).
+     - superseded
    * - C2 the diode lift tracks the NMOS threshold the wrong way
      - 0.12 V at ff, 0.25 V at ss: at ss 1.08 V the Gm1 pair's VSD falls to about 0.08 V at the
        peak.
      - high
-     - vs = vref_x - VGS(NMOS): about 0.14 V at every corner in mode 0.
-     - stb_cmfb operating points; func and thd20k at ss.
-     - fixed
+     - No lift is built (see C1).
+     - func and thd20k at ss (sign-off run).
+     - superseded
    * - C3 mode 1 not budgeted
      - At ten times the current the diode's vs rises by at least 88 mV: X - vs fails at ff and the
        Gm1 headroom at ss.
      - high
-     - In mode 1 vs is tied to vss by an NMOS on mode.
-     - stb_cmfb and stb in mode 1 at every corner; thd200k.
-     - fixed
+     - No lift is built (see C1); mode 1 needs none.
+     - stb_cmfb and stb in mode 1 at every corner; thd200k (sign-off run).
+     - superseded
    * - C4 CM accuracy target unanchored, CM loops not re-shown
      - +-10 mV of G CM is +-25 % of Iq; replica mismatch; the CM loops change with vs.
      - medium
@@ -214,24 +220,25 @@ with the specification only, before the leaves were drawn.
      - The vs follower's VDS (its gate y less vs) is small at ff 70 C: 76 mV was measured, near
        the 4 UT that saturation needs, so vs would fall with the core's current.
      - medium
-     - No change yet: vs holds 0.135-0.146 V at every corner in mode 0, and G's room at ff is met
-       (func valid with the guard's G minimum 15 mV). A longer shunt (0.15u/60u) is the next
-       step if a crossing shows vs falling.
-     - stb_cmfb operating points at tt, ss, ff; func at ff; the Gm2 block row gm2_vs_loop.
-     - kept, watched
+     - The follower is removed (design note 38), so the case no longer exists. Its loop also
+       read 37 deg at the fs crossing (crossings table of that netlist).
+     - func at ff (sign-off run).
+     - superseded
    * - D2 mode-0 headroom at ss 1.08 V
      - With vs lifted, the Gm1 pair and the CMFB_G tails have less VSD at ss 1.08 V on the signal
        peaks.
      - medium
-     - vs follows the NMOS VGS, so it is lowest (about 0.1 V) at ss 0 C, where the room is needed.
-     - func and thd20k at ss; crossings at ss 1.08 V 70 C (``doc/crossings.md``).
-     - shown at the locked corners
+     - The case held: with G lifted to 0.46 V at ss, CMFB_G's PMOS sense pairs left their tails
+       in triode. The sense pairs are now W/L 2 (|VGS| ~85 mV lower, design note 37), and the
+       lift itself is gone (C1).
+     - func and thd20k at ss (sign-off run); crossings at ss 1.08 V 70 C (``doc/crossings.md``).
+     - fixed
    * - D3 mode change, timer reset and vs during pdi
      - A mode change while running, a pd pulse that does not fully reset the timer, and vs while
        pdi is high were not in the bench.
      - medium
      - The startup bench flips mode while running (2.2 ms) and pulses pd (1.0-1.2 ms); the timer
-       is reset by one NMOS on pd; the Gm2 clamp pulls the shunt gate to vss in power-down.
+       is reset by one NMOS on pd; vs no longer exists (C1).
      - startup at every corner, both modes (sign-off run).
      - see startup
    * - D4 CMFB_G has no DC gain

@@ -5,11 +5,6 @@ set gm2_size {
     mirror   {w 0.5  l 1    type sg13_lv_pmos}
     cmpair   {w 0.65 l 4    type sg13_lv_pmos}
     sink     {w 1    l 4    type sg13_lv_nmos}
-    shunt    {w 0.15 l 30   type sg13_lv_nmos}
-    follower {w 0.15 l 60   type sg13_lv_nmos}
-    fbias    {w 1    l 4    type sg13_lv_pmos}
-    clamp    {w 0.15 l 0.13 type sg13_lv_nmos}
-    mode     {w 1    l 0.13 type sg13_lv_nmos}
 }
 
 # PITCHES
@@ -17,7 +12,6 @@ set gm2_track 0.7       ;# Metal3 track pitch in a channel
 set gm2_edge 0.55       ;# row ring to the nearest track
 set gm2_bus 0.3         ;# Metal3 track width
 set gm2_stub 0.2        ;# Metal2 drop from a terminal to its track
-set gm2_clampgap 0.6    ;# clamp rings to the shunt's ring: their contacts would not align
 set gm2_spine 0.9       ;# row ends to the first Metal2 spine
 
 # DEVICE CELLS
@@ -70,17 +64,16 @@ proc gm2_put {kind name x y flipx flipy} {
 }
 
 # a row of units abutted so that their guard rings share sides, centred on one line;
-# each entry is {kind name flipx ?flipy?}; returns the row's top
+# each entry is {kind name flipx}; returns the row's top
 proc gm2_row {units x0 ybottom flipy} {
     set hh 0
     foreach u $units { set hh [expr {max($hh, $::gm2_cell([lindex $u 0],hh))}] }
     set y [expr {$ybottom + $hh}]
     set x $x0
     foreach u $units {
-        lassign $u kind name flipx fy
-        if {$fy eq ""} { set fy $flipy }
+        lassign $u kind name flipx
         set hw $::gm2_cell($kind,hw)
-        gm2_put $kind $name [expr {$x + $hw}] $y $flipx $fy
+        gm2_put $kind $name [expr {$x + $hw}] $y $flipx $flipy
         set x [expr {$x + 2 * $hw}]
     }
     set ::gm2_row_right $x
@@ -148,21 +141,6 @@ proc gm2_ground {name} {
     gm2_pad $name S
 }
 
-# A minimum device drawn with all its vias breaks Via1, Metal1 and Metal2 spacing and
-# area rules, so the clamp and mode cells have Via1 on their drain only: the source is tied
-# on Metal1, the drain Metal1 is lengthened away from the gate, and the gate gets its own
-# Via1 off the contact (the ring is 0.2 um further out for it).
-proc gm2_clamp_fix {name} {
-    set s [expr {$::gm2_at($name,flipy) ? -1 : 1}]
-    lassign $::gm2_at($name,D) x y
-    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y - $s * 0.3}]
-    lassign $::gm2_at($name,G) x y
-    set yv [expr {$y + $s * 0.3}]
-    rect metal1 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $yv
-    via via1 $x $yv
-    set ::gm2_at($name,G) [list $x $yv]
-}
-
 proc gm2_track {y x1 x2} {
     wire metal3 $::gm2_bus $x1 $y $x2 $y
 }
@@ -193,20 +171,14 @@ proc gm2_rail {y x1 x2} {
 
 # CELL
 proc gm2_draw {} {
-    global gm2_cell gm2_track gm2_edge gm2_bus gm2_clampgap gm2_spine gm2_row_right
+    global gm2_cell gm2_track gm2_edge gm2_bus gm2_spine gm2_row_right
 
     # 0.15 um devices get their gate contact further out (0.35 um), or its Metal1 comes
     # within 0.18 um of the source and drain pads (M1.b)
-    set narrow {gate_to_polycont 0.35}
-    gm2_unit core $narrow
-    gm2_unit follower $narrow
-    gm2_unit shunt $narrow 1
+    gm2_unit core {gate_to_polycont 0.35}
     gm2_unit sink
     gm2_unit mirror {} 1
     gm2_unit cmpair {} 1
-    gm2_unit fbias
-    gm2_unit clamp {set_y_to_guard 0.7 viagate 0 viasrc 0}
-    gm2_unit mode {set_y_to_guard 0.7 viagate 0 viasrc 0}
 
     set T $gm2_track
     set E $gm2_edge
@@ -217,58 +189,33 @@ proc gm2_draw {} {
     # ap and an reach the mirrors over equal lengths.
     set core {{core cd0 0} {core xm1 1} {core xm2 0} {core xm3 1} {core xm4 0} {core cd5 1}}
 
-    # Shunt, then the fixed sinks XM11, XM12 between dummies
-    set sinks {{shunt xm13 0} {sink sd0 0 0} {sink xm11 0 0} {sink xm12 1 0} {sink sd3 1 0}}
+    # fixed sinks XM11, XM12 between dummies
+    set sinks {{sink sd0 0} {sink xm11 0} {sink xm12 1} {sink sd3 1}}
 
     # PMOS row: the CM pair between dummies, the mirrors over the core's axis with side n the
-    # mirror image of side p about the diodes, the follower bias stack
+    # mirror image of side p about the diodes
     set prow {{cmpair pd0 0} {cmpair xm9 0} {cmpair xm10 1} {cmpair pd3 1}
-              {mirror md0 0} {mirror xm6 1} {mirror xm5 1} {mirror xm7 0} {mirror xm8 0} {mirror md5 0}
-              {fbias xm15 0} {fbias xm16 0}}
+              {mirror md0 0} {mirror xm6 1} {mirror xm5 1} {mirror xm7 0} {mirror xm8 0} {mirror md5 0}}
 
-    set xrow 0.0
-    set xclamp $gm2_cell(clamp,hw)
-    set xmode $gm2_cell(mode,hw)
+    set xcore 0.0
+    set xaxis [expr {$xcore + 6 * $gm2_cell(core,hw)}]
 
     # ROWS, BOTTOM UP
-    # follower row, gate up, its ring on the vss rail
+    # sink row, gates up, its ring on the vss rail
     set yvss 0.3
-    set ytop [gm2_row {{follower xm14 0}} $xrow $yvss 0]
-    set xfol_r $gm2_row_right
-
-    set yvref [expr {$ytop + $E}]
-    set yy1 [expr {$yvref + $T}]
-    set yvs1 [expr {$yy1 + $T}]
-
-    # shunt and sink row, the shunt's gate down and the sinks' gates up; the pd clamp and the
-    # mode switch at its left end, gates up, so that their drains drop clear of the gate vias
-    set ysink [expr {$yvs1 + $E}]
-    set xsink [gm2_snap [expr {$xrow + 0.6 + 2 * $xclamp + $gm2_clampgap + 2 * $xmode + $gm2_clampgap}]]
-    set ytop [gm2_row $sinks $xsink $ysink 1]
+    set xsink [gm2_snap [expr {$xaxis - 4 * $gm2_cell(sink,hw)}]]
+    set ytop [gm2_row $sinks $xsink $yvss 0]
     set xsink_r $gm2_row_right
-    set yc [expr {($ysink + $ytop) / 2.0}]
-    set xm18_x [expr {$xsink - $gm2_clampgap - $xmode}]
-    set xm17_x [expr {$xm18_x - $xmode - $gm2_clampgap - $xclamp}]
-    gm2_put mode xm18 $xm18_x $yc 0 0
-    gm2_put clamp xm17 $xm17_x $yc 0 0
-    gm2_clamp_fix xm18
-    gm2_clamp_fix xm17
-    rect metal1 [expr {$xm17_x + $xclamp}] [expr {$yc - 0.1}] [expr {$xm18_x - $xmode}] [expr {$yc + 0.1}]
-    rect metal1 [expr {$xm18_x + $xmode}] [expr {$yc - 0.1}] $xsink [expr {$yc + 0.1}]
 
     # channel between the sink row and the core
-    set ypd [expr {$ytop + $E}]
-    set ymode [expr {$ypd + $T}]
-    set yvbias [expr {$ymode + $T}]
+    set yvbias [expr {$ytop + $E}]
     set yxp2 [expr {$yvbias + $T}]
     set yxn2 [expr {$yxp2 + $T}]
-    set yvs2 [expr {$yxn2 + $T}]
-    set ygn [expr {$yvs2 + $T}]
+    set ygn [expr {$yxn2 + $T}]
     set ygp [expr {$ygn + $T}]
 
     # core row, gates down
     set ycore [expr {$ygp + $E}]
-    set xcore [gm2_snap [expr {$xrow + 1.0}]]
     set ytop [gm2_row $core $xcore $ycore 1]
     set xcore_r $gm2_row_right
 
@@ -278,70 +225,46 @@ proc gm2_draw {} {
     set yan [expr {$yap + $T}]
     set yxn [expr {$yan + $T}]
     set yvbx [expr {$yxn + $T}]
-    set yvbp [expr {$yvbx + $T}]
-    set yp1 [expr {$yvbp + $T}]
-    set yy3 [expr {$yp1 + $T}]
 
     # PMOS row, gates down, its ring on the vdd rail
-    set yprow [expr {$yp1 + $E}]
-    set xaxis [expr {($xcore + $xcore_r) / 2.0}]
+    set yprow [expr {$yvbx + $E}]
     set xprow [gm2_snap [expr {$xaxis - 8 * $gm2_cell(cmpair,hw) - 6 * $gm2_cell(mirror,hw)}]]
     set ytop [gm2_row $prow $xprow $yprow 1]
     set xprow_r $gm2_row_right
     set yvdd $ytop
 
     # spines right of every row, ports at both edges
-    set xsp [gm2_snap [expr {max($xfol_r, $xsink_r, $xcore_r, $xprow_r) + $gm2_spine}]]
-    set xvs $xsp
-    set xy [expr {$xsp + $T}]
-    set xxp [expr {$xsp + 2 * $T}]
-    set xxn [expr {$xsp + 3 * $T}]
-    set xleft [gm2_snap [expr {$xrow - 1.2}]]
+    set xxp [gm2_snap [expr {max($xsink_r, $xcore_r, $xprow_r) + $gm2_spine}]]
+    set xxn [expr {$xxp + $T}]
+    set xleft [gm2_snap [expr {min($xcore, $xprow) - 1.2}]]
     set xright [gm2_snap [expr {$xxn + 0.8}]]
 
     # DUMMIES AND TIES
     foreach d {cd0 cd5 sd0 sd3 md0 md5 pd0 pd3} { gm2_dummy $d }
-    foreach d {xm11 xm12 xm13 xm5 xm6 xm7 xm8 xm9 xm10 xm15} { gm2_ground $d }
-    gm2_tie xm17 S
-    gm2_tie xm18 S
+    foreach d {xm1 xm2 xm3 xm4 xm11 xm12 xm5 xm6 xm7 xm8 xm9 xm10} { gm2_ground $d }
 
-    # vss: the clamp's ring down to the follower's, the core's right ring side down to the
-    # sink row's
-    set x [lindex $::gm2_at(xm17,ring) 0]
-    rect metal1 [expr {$x - 0.08}] [expr {$yvss + 2 * $gm2_cell(follower,hh)}] [expr {$x + 0.08}] $yc
-    set x [expr {min($xcore_r, $xsink_r)}]
-    rect metal1 [expr {$x - 0.08}] [lindex $::gm2_at(sd3,ring) 3] [expr {$x + 0.08}] $ycore
+    # vss: the core's ring down to the sink row's, at both of its ends
+    foreach x [list $xsink $xsink_r] {
+        rect metal1 [expr {$x - 0.08}] [lindex $::gm2_at(sd0,ring) 3] [expr {$x + 0.08}] $ycore
+    }
     gm2_rail $yvss $xleft $xright
     gm2_rail $yvdd $xleft $xright
 
-    # CHANNEL OVER THE FOLLOWER: vref_x, y, vs
-    gm2_net $yvref {xm14 G} [list $xleft]
-    gm2_net $yy1 {xm14 D xm13 G xm17 D} [list $xy]
-    gm2_net $yvs1 {xm14 S xm13 D xm18 D} [list $xleft $xvs]
-
-    # CHANNEL UNDER THE CORE: pd, mode, vbias, xp, xn, vs, gn, gp
-    gm2_net $ypd {xm17 G} [list $xleft]
-    gm2_net $ymode {xm18 G} [list $xleft]
+    # CHANNEL UNDER THE CORE: vbias, xp, xn, gn, gp
     gm2_net $yvbias {xm11 G xm12 G} [list $xleft]
     gm2_net $yxp2 {xm11 D} [list $xxp]
     gm2_net $yxn2 {xm12 D} [list $xxn]
-    gm2_net $yvs2 {xm1 S xm2 S xm3 S xm4 S} [list $xvs]
     gm2_net $ygn {xm2 G xm3 G} [list $xleft]
     gm2_net $ygp {xm1 G xm4 G} [list $xleft]
 
-    # CHANNEL UNDER THE PMOS ROW: xp, ap, an, xn, vbx, vbp, p1, y
+    # CHANNEL UNDER THE PMOS ROW: xp, ap, an, xn, vbx
     gm2_net $yap {xm1 D xm5 D xm5 G xm6 G}
     gm2_net $yxp {xm2 D xm6 D xm9 D} [list $xxp $xright]
     gm2_net $yan {xm3 D xm7 D xm7 G xm8 G}
     gm2_net $yxn {xm4 D xm8 D xm10 D} [list $xxn $xright]
-    gm2_net $yy3 {xm16 D} [list $xy]
     gm2_net $yvbx {xm9 G xm10 G} [list $xleft]
-    gm2_net $yvbp {xm15 G xm16 G} [list $xright]
-    gm2_net $yp1 {xm15 D xm16 S}
 
     # SPINES
-    gm2_spine $xvs [list $yvs1 $yvs2]
-    gm2_spine $xy [list $yy1 $yy3]
     gm2_spine $xxp [list $yxp2 $yxp]
     gm2_spine $xxn [list $yxn2 $yxn]
 
@@ -349,17 +272,13 @@ proc gm2_draw {} {
     set h [expr {$gm2_bus / 2.0}]
     pin vdd metal3 $xleft [expr {$yvdd - 0.3}] $xright [expr {$yvdd + 0.3}]
     pin vss metal3 $xleft [expr {$yvss - 0.3}] $xright [expr {$yvss + 0.3}]
-    foreach {name y side} [list gp $ygp l gn $ygn l xp $yxp r xn $yxn r vbx $yvbx l vbias $yvbias l \
-                               vs $yvs1 l vbp $yvbp r vref_x $yvref l mode $ymode l pd $ypd l] {
+    foreach {name y side} [list gp $ygp l gn $ygn l xp $yxp r xn $yxn r vbx $yvbx l vbias $yvbias l] {
         if {$side eq "l"} {
             pin $name metal3 $xleft [expr {$y - $h}] [expr {$xleft + 0.6}] [expr {$y + $h}]
         } else {
             pin $name metal3 [expr {$xright - 0.6}] [expr {$y - $h}] $xright [expr {$y + $h}]
         }
     }
-    # y is no port; its label keeps the name in the extracted netlist
-    box [um [expr {$xy - 0.1}]] [um [expr {$yy3 - $h}]] [um [expr {$xy + 0.1}]] [um [expr {$yy3 + $h}]]
-    label y c metal3
 }
 
 leaf_begin abbisa_gm2

@@ -23,9 +23,7 @@ Rmode modes mode 10k
 Vpd pds 0 {pdon*vdd}
 Rpd pds pd 10k
 
-Xdut vdd 0 iref mode pd vbp vbias vbr vref_g vref_x vs pdi abbisa_bias
-* vs, the Gm2 core's common source, held where Gm2's follower holds it (~0.14 V in mode 0, ~0 in mode 1)
-Vvs vs 0 {0.14*(1-mode)}
+Xdut vdd 0 iref mode pd vbp vbias vbr vref_g vref_x pdi abbisa_bias
 Cpdi pdi 0 5f
 
 * loads, on their own supply
@@ -38,7 +36,7 @@ XLn dn vbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
 En en 0 vref_x 0 1
 Vin en dn 0
 * Gm2 core device at vref_g, drain at the X level (vref_x)
-XLg dg vref_g vs 0 sg13_lv_nmos w=0.15u l=8u ng=1
+XLg dg vref_g 0 0 sg13_lv_nmos w=0.15u l=8u ng=1
 Eg eg 0 vref_x 0 1
 Vig eg dg 0
 Cg vref_g 0 10f

@@ -14,7 +14,7 @@
 * ~Iu/8 charges a cap_cmim (~0.3 pF) from 0, an inverter with a long PMOS detects it, pdi = pd OR NOT ready.
 * A Schmitt trigger was not kept: its bistable range stops ngspice's operating point in every bench.
 * The delay follows Iu (about 0.4 ms in mode 0, 40 us in mode 1), where vref_x needs about 0.2 ms.
-.subckt abbisa_bias vdd vss iref mode pd vbp vbias vbr vref_g vref_x vs pdi
+.subckt abbisa_bias vdd vss iref mode pd vbp vbias vbr vref_g vref_x pdi
 XM1 a a vss vss sg13_lv_nmos w=1u l=4u ng=1               ; iref diode, one unit: 5 nA at unit density
 XM2 iref iref a vss sg13_lv_nmos w=1u l=4u ng=1           ; input cascode diode, 1 of 2 in parallel: at half the output cascodes' density its VGS is
 XM3 iref iref a vss sg13_lv_nmos w=1u l=4u ng=1           ; input cascode diode, 2 of 2: ~n*UT*ln2 lower, which offsets their drain-induced VGS drop, so b ~ a
@@ -60,7 +60,7 @@ XM42 ng1 vref_g ng2 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, cor
 XM43 ng2 vref_g ng3 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 3 of 6
 XM44 ng3 vref_g ng4 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 4 of 6
 XM45 ng4 vref_g ng5 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 5 of 6
-XM46 ng5 vref_g vs vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 6 of 6
+XM46 ng5 vref_g vss vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 6 of 6
 XM47 ph3 vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbr feed, upper unit of a half copy: Ir = Iu/2
 XM48 vbr vbp ph3 vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbr feed, lower unit of the half copy
 XM49 vbr vbr nr1 vss sg13_lv_nmos w=2u l=4u ng=1          ; vbr replica, Rz device 1 of 6 in series: 6 x Ir = 15 nA gives Rz = UT/15 nA ~ 1.7 MOhm

@@ -19,7 +19,7 @@ non-overlapping clock generator complete the cell.
  inn ──o/ o──┼── xn ──o/ o── hn ──[Rz]──||── gn                                            gp up => more current into xp
    └─o/ o─┘  │                       CH (cap_cmim)   CMFB_G: CM(gp, gn) vs vref_g -> Gm1's moved loads, always on
   S4 (phi2)  └──o/ o── outp/outn   S3 (phi2)         CMFB_X: CM(xp, xn) vs vref_x -> Gm2's CM pair, held in hold
- abbisa_bias: iref, mode (x1/x10), pd -> vbp, vbias, vbr, vref_g, vref_x, vs (Gm2's common source), pdi
+ abbisa_bias: iref, mode (x1/x10), pd -> vbp, vbias, vbr, vref_g, vref_x, pdi
  abbisa_clkgen: clk, pdi -> phi1, phi1e (falls first), phi2 (non-overlapping)
 ```
 
@@ -37,9 +37,7 @@ Pins of `abbisa` (spice/abbisa.spice):
 
 Inside the cell, pdi from the bias block stays high after pd falls until a timer has run out
 (about 0.4 ms in mode 0), so the clock generator and the switches' power-down twin keep the cell
-in its resting state until the bias is back. The Gm2 core's common source vs is held about 0.14 V
-above vss by a flipped voltage follower in mode 0, which gives G room at ff 70 C, and is tied to
-vss in mode 1.
+in its resting state until the bias is back.
 
 ## Results
 

@@ -26,21 +26,19 @@ No limit or bench is changed.
 At ff the Gm2 core's VGS at 9.5 nA is 85 mV, and on the low-current side at full scale (about
 2 nA) it is about 20 mV (DC sweep of the 0.15u/8u core device). Gm1's NMOS loads sit on G and need
 about 4 UT (0.12 V at 70 C) to stay saturated, so the loop loses its gain where the signal is
-largest. The core device cannot give more VGS at 2 nA without leaving weak inversion at its
-42 nA peak.
+largest.
 
-- The four core devices get a common source node `vs` instead of vss. `vs` is held by a flipped
-  voltage follower inside `abbisa_gm2`: an NMOS follower (0.15u/60u) with its gate on vref_x and
-  2.5 nA from vbp, and an NMOS shunt (0.15u/30u) driven from the follower's drain, which sinks the
-  core's whole current. `vs` = vref_x - VGS(follower), about 0.14 V in mode 0 at tt, ss and ff,
-  because vref_x (a PMOS level) and the NMOS VGS fall together at ff. X stays 0.15-0.3 V above `vs`.
-- `vs` is held, not a diode's voltage, so the sinh transfer is not compressed and G's CM does not
-  ride on the signal.
-- In mode 1 an NMOS on mode ties `vs` to vss: at ten times the current the core's VGS gives G
-  room by itself, and at ss, 1.08 V there is none to spare for a lift.
-- The vref_g replica stack in `abbisa_bias` ends on the same `vs` node. `abbisa_gm2` gets the
-  ports `vs`, `vbp`, `vref_x`, `mode` and `pd` (the follower's clamp), `abbisa_bias` the port `vs`,
-  and `abbisa_core` the ports `vs` and `mode`.
+- First, the core's common source `vs` was held about 0.14 V above vss by a flipped voltage
+  follower in abbisa_gm2 (follower from vref_x at 2.5 nA, NMOS shunt), tied to vss in mode 1.
+  It gave G the room, but the follower's loop (crossover ~85 kHz) let `vs` lag the class-AB
+  core's signal-dependent total current, and the held I0 moved with that lag: thd20k fell to
+  -47 dBc at tt and ss on the extracted leaves (design note 38).
+- Built: the follower is removed and the core's sources are on vss, as in the plan. G's room at
+  ff now comes from the loads and CMFB_G sized below (unit-width ratios, the fixed part at 3.75
+  units, CMFB_G's sense pairs at W/L 2): func at ff is valid with G's minimum 18.9 mV on the
+  full-scale step, and thd20k is -56.0 to -70.0 dBc over tt, ss and ff on the extracted leaves
+  (scratch runs, design note 38). abbisa_gm2 has the plan's ports again, and abbisa_bias,
+  abbisa_core and abbisa lose `vs` and the core's `mode`.
 
 ### Common-mode accuracy
 
@@ -81,7 +79,7 @@ and the nets between the leaves carry estimated wire loads sized from this floor
 |---|---|
 | `abbisa_swcap` | The centre of the core. CH+ and CH- side by side as mirror images about the cell's axis, Rz+ and Rz- beside them, mirrored too. S1-S4 and the S2 dummies in one row above, mirrored, so that X, H and G carry equal parasitics on both sides. |
 | `abbisa_gm1` | Left of swcap, facing H and G. Input pair split into unit fingers in a common-centroid row (ABBA), dummies at the row ends; the NMOS load pairs (fixed and moved) common-centroid in their own rows; the tail beside the pair. |
-| `abbisa_gm2` | Right of swcap, facing G and X. The four core devices in one row as ABBA (the two gp devices outside, the two gn devices inside) between dummies, the `vs` follower and shunt in the rows below; the PMOS mirrors as mirror images about the core's axis, the CM pair and the fixed sinks as adjacent pairs, each row with end dummies. |
+| `abbisa_gm2` | Right of swcap, facing G and X. The four core devices in one row as ABBA (the two gp devices outside, the two gn devices inside) between dummies, the fixed sinks below them; the PMOS mirrors as mirror images about the core's axis, the CM pair and the fixed sinks as adjacent pairs, each row with end dummies. |
 | `abbisa_cmfb_g` | Below gm1, on G and vbn. Each sense pair common-centroid, the diode stack beside the vbn port. |
 | `abbisa_cmfb_x` | Below gm2, on X and vbx. Each sense pair common-centroid; the vbx hold capacitor and its switch next to the vbx port. |
 

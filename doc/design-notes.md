@@ -209,6 +209,28 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     (W/L 2, same area, so the same offset): |VGS| ~85 mV lower. pm_cmfb_g 49.9-66.6 deg and
     pm_cmfb_x 70.4-86.4 deg over tt, ss, ff and both modes, every operating point by gmin
     stepping (stb_cmfb, sign-off sim, extracted leaves); thd20k at ss did not change (-47.1 dBc).
+38. **thd20k -47 dBc at tt and ss, -38 dBc at ff on the extracted leaves** (thd20k, sign-off sim;
+    the follower-held `vs` of note 25 in place). On the schematic the same circuit gave -53.3 dBc
+    at tt, and with `vs` tied to vss (scratch netlist) -60.6 dBc. The held errors follow
+    slope x v^2 (a fit over the 64 samples at tt: -1.39 nA per unit slope at full amplitude), a
+    lag of ~1.8 us at the peaks: the core's total current rises with |signal| (class AB), the
+    follower loop (crossover ~85 kHz) lets `vs` lag it, and when S2 opens `vs` keeps settling to
+    the held currents' level, so the held I0 moves by the lag. With `vs` tied to vss on the
+    extracted leaves (scratch): thd20k -57.9 (tt), -56.0 (ss), -70.0 dBc (ff), and func at ff is
+    valid (G's minimum 18.9 mV) with err_pct 0.43 % and x_margin_mv 219: the Gm1 load ratios and
+    CMFB_G of notes 26 and 37 give G the room at ff that the lift was made for. The follower is
+    removed (its 2.5 nA too); the core's sources and the vref_g replica stack are on vss again,
+    and abbisa_gm2 has the plan's ports. First checks on the schematic: pm_loop 70.1-85.1 deg,
+    pm_loop_fs 32.9 deg at ff mode 0 (stretch, listed), pm_cmfb_g and pm_cmfb_x met at tt and ff;
+    at ss stb_cmfb found no hold-state operating point (listed).
+39. **After the follower was removed, droop 5.36 nA and pm_loop_fs 29 deg at ff** (droop and stb,
+    sign-off sim, extracted leaves). The held current is flat from 1.5 us on (-79.7 to -79.6 nA)
+    and G holds within 0.5 mV, but at t_h + 1 us the load's step response is 5 nA off. An Rz
+    sweep on the extracted netlist (stb, scratch, mode 0): 2.5u gives 59.6 deg at ff zero input,
+    29 deg at ff full scale and 53.5 deg at ss; 3.5u 47 deg at ff full scale and 41 deg at ss;
+    5u 56 and 31 deg. Rz 5u made the droop 11.1 nA (scratch), so the overshoot at the start of
+    hold is not the small-signal margin alone. Rz stays 2.5u/4u (pm_loop met at every corner);
+    droop and pm_loop_fs are listed.
 
 ## CI time
 
