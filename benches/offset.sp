@@ -2,6 +2,9 @@ Abbisa offset: held differential output at zero input, 20 kS/s, 8 cycles
 * Hand-written bench. The row draws 30 mismatch samples at typical; each run is one sample.
 * (fs = 20 kHz: the windows are written in us.) ioff_na is the mean held Iod (last 20% of each hold phase) over the last four of the eight holds.
 .param fs=20e3 mode=0
+* 1 TOhm from every node to ground (at most 1.3 pA): one mismatch sample (seed 15) found no
+* operating point without it, and gave 0.074 nA with it (offset, scratch).
+.option rshunt=1e12
 .include benches/fixture.inc
 * The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
 Vdd vdd 0 {vdd}

@@ -11,6 +11,10 @@ Abbisa stb: differential sampling-loop gain by Tian's method, loop broken at Gm1
 * the DC input is idc_fs times full scale
 .param ifs={40n + 60n*mode}
 .param idc_fs=0
+* 1 TOhm from every node to ground (at most 1.3 pA, under 1e-3 of the smallest bias current): at
+* ss mode 1, +full scale, gmin and source stepping found no operating point without it; the
+* margin at zero input moved by 0.01 deg with it (stb, scratch).
+.option rshunt=1e12
 .include benches/fixture.inc
 * The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
 Vdd vdd 0 {vdd}

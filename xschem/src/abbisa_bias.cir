@@ -54,7 +54,7 @@ XM36 nd4 vbias nd5 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink
 XM37 nd5 vbias nd6 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 6 of 8
 XM38 nd6 vbias nd7 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 7 of 8
 XM39 nd7 vbias vss vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 8 of 8
-XM40 vref_g vbp vdd vdd sg13_lv_pmos w=1u l=13u ng=1      ; vref_g feed, ~Iu/3.3: a core device with its drain at X carries ~9.5 nA at tt (Iq ~19 nA, x ~2.1; block bench)
+XM40 vref_g vbp vdd vdd sg13_lv_pmos w=1u l=13u ng=1      ; vref_g feed, ~Iu/3.3: Gm2's Iq ~25 nA at tt with the core on vss. l=17u (Iq 19.7 nA) gave 251.7 nW but thd20k -53.9 dBc at ss (design note 40)
 XM41 vref_g vref_g ng1 vss sg13_lv_nmos w=0.15u l=8u ng=1 ; vref_g diode, Gm2 core device 1 of 6 in series: the core's W and L, stacked: the core at 7.5 nA
 XM42 ng1 vref_g ng2 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 2 of 6 (the core's W and L: NMOS W or L ratios miss here)
 XM43 ng2 vref_g ng3 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 3 of 6

@@ -231,6 +231,14 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     5u 56 and 31 deg. Rz 5u made the droop 11.1 nA (scratch), so the overshoot at the start of
     hold is not the small-signal margin alone. Rz stays 2.5u/4u (pm_loop met at every corner);
     droop and pm_loop_fs are listed.
+40. **Power 263.7 nW at tt after the follower was removed** (CI run, extracted leaves; 243.9 nW
+    before): with the core and the vref_g stack both on vss, Gm2's Iq at the cell's vref_g is
+    25.6 nA (gm2 block bench), not the ~19 nA of the plan. Attempt: the vref_g feed 1u/17u
+    (Iq 19.7 nA at tt, 18.5 at ss, 21.6 at ff): power 251.7 nW, thd20k -55.05 dBc at tt and
+    -53.9 dBc at ss (sign-off sim, extracted leaves). Not kept: with x = 40/Iq larger the ss
+    corner loses THD faster than the power comes down. The feed stays 1u/13u; power is listed,
+    and the next step is a current saved elsewhere (Gm1's 75 nA tail has 308 mV of X margin at
+    ss to give, func at ss).
 
 ## CI time
 
