@@ -87,7 +87,8 @@ Review of the plan
      - vdd*(i(vdd) + iref) is negative and counts iref twice.
      - medium
      - power = -vdd * mean(i(Vdd)), the IP and iref alone on Vdd.
-     - power at tt (sign-off run).
+     - power at tt (sign-off run). The sign and count are shown; the figure itself, 263.7 nW on
+       the extracted leaves, is over the 250 nW row (pending, design note 40).
      - shown
    * - F10 func's worst hides a sign
      - max() of signed errors lets -3 % pass beside +0.2 %.
