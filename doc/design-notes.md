@@ -239,6 +239,12 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     corner loses THD faster than the power comes down. The feed stays 1u/13u; power is listed,
     and the next step is a current saved elsewhere (Gm1's 75 nA tail has 308 mV of X margin at
     ss to give, func at ss).
+41. **Operating points lost at single corners and seeds** (CI runs, extracted leaves): stb at ss
+    mode 1, +full scale, and offset at seed 15 found none (gmin, source stepping and the
+    transient fallback all failed). 1 TOhm node shunts (`.option rshunt=1e12`, at most 1.3 pA)
+    cured both and moved the zero-input margin by 0.01 deg; offset at seeds 6 and 28 still finds
+    none, and stb_cmfb's hold state at ss mode 0 neither (listed). Over the 28 seeds that ran,
+    offset lies between -0.066 and +0.101 nA.
 
 ## CI time
 
@@ -252,6 +258,9 @@ with the 20 ns run on the same netlist (sign-off sim, extracted leaves):
 | power (tt) | 243.876 nW | 243.881 nW | 659 s | 244 s |
 | offset (tt, seeds 1 and 2) | -0.00603, -0.00391 nA | -0.00605, -0.00397 nA | 130 s | 52 s |
 | startup (tt, mode 0) | CM errors and Iod within 2 uV and 0.001 nA over the record | | 644 s | 397 s |
+
+The whole CI run on a fresh clone then took 20 min 53 s on 8 cores; its longest run is thd20k
+(1141 s), and the README lists each bench's longest run.
 
 ## Layout
 
