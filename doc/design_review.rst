@@ -170,7 +170,8 @@ specification only, before the design work; the plan was revised on these findin
      - Unit-width ratios; the fixed load sized once; both CM loops re-run at every corner and mode
        (stb_cmfb). The +-10 mV is the start-up bench's own criterion and is kept.
      - stb_cmfb at every corner and mode (sign-off run); offset (30 samples).
-     - open: G CM error up to 25 mV (pending)
+     - open: G CM error up to 24 mV, X CM up to 36 mV (stb_cmfb operating points, CI run, extracted
+       leaves; pending)
    * - C5 pdi polarity and power-down drive
      - Two inversions after a rising timer give the wrong sense, and a bias-fed inverter floats in
        power-down.

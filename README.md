@@ -36,7 +36,7 @@ Pins of `abbisa` (spice/abbisa.spice):
 | pd | input | 1 = off |
 
 Inside the cell, pdi from the bias block stays high after pd falls until a timer has run out
-(about 0.4 ms in mode 0), so the clock generator and the switches' power-down twin keep the cell
+(about 0.4 ms in mode 0 by design; the cell was ready ~0.2 ms after pd fell in a startup run at tt, design note 27), so the clock generator and the switches' power-down twin keep the cell
 in its resting state until the bias is back.
 
 ## Results

@@ -51,7 +51,7 @@ step if the +-10 mV of the start-up bench is not met.
 
 ### Power-down exit
 
-When pd falls, the bias needs about 0.2 ms (vref_x, which charges its PMOS legs' wells from a
+When pd falls, the bias needs about 0.2 ms (startup at tt, schematic, design note 24) (vref_x, which charges its PMOS legs' wells from a
 2.5 nA leg current), but the S4 twin opened at once and the next sampling phase sent the input
 into an unbiased X. `abbisa_bias` gets an output `pdi`, the core's power-down:
 
@@ -61,7 +61,7 @@ into an unbiased X. `abbisa_bias` gets an output `pdi`, the core's power-down:
   bistable range stopped ngspice's operating point.
 - pdi = NOT(NOR(pd, NOT timer)). pd drives the NOR directly, so pdi is high in power-down
   whether or not the bias runs.
-- The delay (about 0.4 ms in mode 0, 40 us in mode 1) follows Iu, as vref_x does, and it also
+- The delay (about 0.4 ms in mode 0 and 40 us in mode 1 by hand from the timer current and cap) follows Iu, as vref_x does, and it also
   runs after the supply ramp, because the cap starts from 0.
 - `pdi` drives the clock generator's pd (its input gate, ahead of the non-overlap loop: the cell
   rests in its sampling state) and the S4 twin, so the inputs stay joined until the bias is back.
