@@ -55,3 +55,8 @@ clean:
 .PHONY: crossings
 crossings: netlist layout
 	python3 crossings/run.py
+
+# The datasheet's supply-current table, doc/supply.md, from benches/supply.sp at tt, ss and ff (outside CI).
+.PHONY: supply
+supply: netlist layout
+	python3 doc/supply_table.py
