@@ -55,3 +55,22 @@ clean:
 .PHONY: crossings
 crossings: netlist layout
 	python3 crossings/run.py
+
+# Datasheet plots, each from the runs named here (signoff sim ... --out FOLDER); outside make test.
+# The loop-gain sweep reruns each stb folder's deck at PM_POINTS inputs (about 20 s a point).
+FUNC_RUN ?= build/sim/func_tt
+STARTUP_RUN ?= build/sim/startup_tt_m0
+STB_RUNS ?= build/sim/stb_tt_m0 build/sim/stb_tt_m1
+PM_POINTS ?= 9
+THD_SWEEP ?= doc/model_sweep.csv
+.PHONY: plots plot-func plot-startup plot-pm plot-thd
+plots: plot-func plot-startup plot-pm plot-thd
+plot-func:
+	python3 doc/plot_func.py $(FUNC_RUN)
+plot-startup:
+	python3 doc/plot_startup.py $(STARTUP_RUN)
+plot-pm:
+	python3 doc/stb_sweep.py $(STB_RUNS) --points $(PM_POINTS) --csv doc/loop_pm.csv
+	python3 doc/plot_pm.py doc/loop_pm.csv
+plot-thd:
+	python3 doc/plot_thd.py $(THD_SWEEP)
