@@ -64,8 +64,8 @@ def main():
     ax.grid(True, alpha=0.3)
     ax.legend(loc="upper left", fontsize=7, ncol=3)
     worst = float(np.max(np.abs((held + inputs) / 80e-9 * 100)))
-    ax.set_title(f"Held staircase, 20 kS/s, mode 0 (largest held error {worst:.2f} % of full scale)",
-                 fontsize=9)
+    ax.set_title(f"Held staircase at 20 kS/s, mode 0: the cell holds -Iin "
+                 f"(largest error {worst:.2f} % of full scale)", fontsize=9)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     footer(fig, f"func at {corner}, {source}; run {run_name(folder)}; "
                 f"the first 1 us after each clock edge is not drawn")
