@@ -17,6 +17,12 @@ Abbisa stb_cmfb: common-mode loop gains by Tian's method, loops broken at vbn/vb
 * run). 1 nS is under 1e-2 of the hold capacitor's admittance at CMFB_G's crossover. Open otherwise.
 Vvbxh vbxh 0 0
 Rvbxh vbx vbxh 1e15
+* H in hold: the same for each side's H at its sampling-state level, which is the charge it holds.
+* Without it the hold-state point rests on the shunts alone and was lost at ss mode 0 and tt mode 1.
+Vhph hph 0 0
+Rhph xcore.hp hph 1e15
+Vhnh hnh 0 0
+Rhnh xcore.hn hnh 1e15
 .include benches/fixture.inc
 * The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
 Vdd vdd 0 {vdd}
@@ -54,9 +60,17 @@ foreach st 1 0
     op
     let vbx_samp = v(vbx)
     set vbx_samp = "$&vbx_samp"
+    let hp_samp = v(xcore.hp)
+    set hp_samp = "$&hp_samp"
+    let hn_samp = v(xcore.hn)
+    set hn_samp = "$&hn_samp"
   else
     alter Vvbxh dc = $vbx_samp
     alter Rvbxh resistance = 1e9
+    alter Vhph dc = $hp_samp
+    alter Rhph resistance = 1e9
+    alter Vhnh dc = $hn_samp
+    alter Rhnh resistance = 1e9
   end
   alter Vig acmag=1
   alter Iig acmag=0
@@ -91,6 +105,8 @@ foreach st 1 0
   let k = k + 1
   alter Iig acmag=0
   alter Rvbxh resistance = 1e15
+  alter Rhph resistance = 1e15
+  alter Rhnh resistance = 1e15
 end
 let pm_g_deg = min(pm_g[0], pm_g[1])
 let pm_g_samp = pm_g[0]

@@ -8,7 +8,7 @@
 * vbr: 6 Rz devices (w=2u l=4u) in series at Ir = Iu/2 from vref_x: Rz = UT/(6*Ir) in weak inversion.
 * vref_x: PMOS diodes to vss at Ir, 1 leg in mode 0, 10 in mode 1: the same density in both modes.
 * Logic: own inverters. Off NMOS switches are minimum size (least off current here), PMOS switches long.
-* Current from vdd besides iref, by design: Iu + 1.13 Iu + Iu/4 + Iu/2 = 2.9 Iu (14 nA in mode 0).
+* Current from vdd besides iref, by design: Iu + 1.29 Iu + Iu/4 + Iu/2 = 3 Iu (15 nA in mode 0).
 * The pin sits at two NMOS VGS (0.08-0.38 V): the source's 1 GOhm takes 2-8% of iref.
 * pdi, the core's power-down, stays high after pd falls until the bias is back: a PMOS unit on vbp at
 * ~Iu/8 charges a cap_cmim (~0.3 pF) from 0, an inverter with a long PMOS detects it, pdi = pd OR NOT ready.
@@ -43,7 +43,7 @@ XM25 vbp pd r vdd sg13_lv_pmos w=0.5u l=1u ng=1           ; pd cut of the root: 
 XM26 vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbp diode, one PMOS unit at Iu
 XM27 vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1        ; pd: pulls vbp to vdd, every PMOS source off
 XM28 d vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1            ; vbias feed, one PMOS unit: Iu into the reference
-XM29 d vbp vdd vdd sg13_lv_pmos w=1u l=32u ng=1           ; vbias feed, ~Iu/8: gives back the level shifter's current taken from d
+XM29 d vbp vdd vdd sg13_lv_pmos w=1u l=14u ng=1           ; vbias feed, ~Iu/3.5: the reference runs at ~1.16 Iu (Iu/8 goes to the level shifter), which centres CMFB_G's error over corners (design note 42)
 XM30 d vbias vss vss sg13_lv_nmos w=1u l=4u ng=1          ; vbias reference: one unit, the sinks' own geometry, drain d near the X level like theirs
 XM31 vbias vbias d d sg13_lv_pmos w=1u l=16u ng=1         ; level shift d -> vbias, ~0.25 V at ~Iu/8 (bulk d: no body effect); vref_x - vbias is ~0.24 V at all corners
 XM32 vbias vbias nd1 vss sg13_lv_nmos w=1u l=4u ng=1      ; level shifter's sink, unit 1 of 8 in series (~Iu/8); a weak loop (gain ~2), no capacitor needed

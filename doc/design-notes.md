@@ -246,6 +246,34 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     none, and stb_cmfb's hold state at ss mode 0 neither (listed). Over the 28 seeds that ran,
     offset lies between -0.066 and +0.101 nA.
 
+42. **Power 263.7 nW at tt: Gm2's in-cell Iq was set by CMFB_G's error, not by vref_g**
+    (operating point of the whole cell at tt, mode 0, schematic, scratch): G's CM sat 16.4 mV
+    above vref_g, so each core device ran at 17.5 nA instead of the 12.8 nA that the gm2 block
+    bench gives at vref_g, and Gm2 drew 81 nA of the cell's 197 nA. The error was +17.5 mV at tt,
+    about +23 mV at ss and +0.4 mV at ff in mode 0 (stb_cmfb operating points, CI run, extracted
+    leaves): the fixed Gm1 loads on vbias were short of Gm1's tail at tt and ss. A decomposition of
+    the held errors of the CI run's thd20k records (a least-squares fit over the 64 samples) put
+    most of the HD3 in a term proportional to slope x level^2 (-0.29 nA at tt and ss, -0.11 nA at
+    ff); it grows as the in-cell Iq falls, which is why the vref_g attempt of note 40 cost ss its
+    margin.
+    - Fix: the vbias reference runs at ~1.16 Iu (XM29, the feed that gives back the level shifter's
+      current, 1u/14u instead of 1u/32u), which raises every fixed load and both unit sinks at X by
+      the same share. A sweep of XM29's length at tt (schematic, scratch) moved G's CM error from
+      +16.4 mV (32u) to +5.5 (16u) and -1.4 mV (12u), and X's from +10.5 to +0.9 and -5.1 mV.
+    - 1u/16u (sign-off sims, extracted leaves): power 250.9 nW; thd20k -59.2 (tt), -55.4 (ss),
+      -63.0 dBc (ff); G CM error -10.1 to +13.4 mV over tt, ss, ff and both modes.
+    - 1u/14u, kept (sign-off sims, extracted leaves): power 247.8 nW at tt, thd20k -55.4 dBc at ss;
+      pm_loop 49.0-73.6 deg and pm_loop_fs 45.4-61.3 deg over tt, ss, ff and both modes (ff mode 0
+      full scale 53.1 deg, 29.1 before); pm_cmfb_g 47.8-102 deg and pm_cmfb_x 74.1-81.0 deg.
+    - Cost: droop at ff is 11.9 nA (5.4 before, droop, sign-off sim): with less in-cell Iq the
+      load, a second cell taking the full-scale step, settles more slowly, and the bench reads its
+      settling at t_h + 1 us (note 39). ss keeps 0.4 dB of THD margin.
+43. **stb_cmfb lost its hold-state operating point at ss mode 0 and tt mode 1** after note 42
+    (sign-off sim): in hold each H floats on CH, and its DC level rested on the 100 GOhm node shunts
+    alone. H is now held at its sampling-state level through 1 GOhm in the hold run, as vbx is
+    (note 30); 1 nS is under 1e-2 of CH's admittance at CMFB_G's crossover. Every hold-state point
+    then converged (stb_cmfb at tt, ss and ff, both modes, sign-off sim, extracted leaves).
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
