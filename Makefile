@@ -55,3 +55,9 @@ clean:
 .PHONY: crossings
 crossings: netlist layout
 	python3 crossings/run.py
+
+# The model against amplitude and the transistors at 10-60 nA, at typical on the extracted core (outside CI:
+# about half an hour). Writes doc/model_sweep.md and doc/model_sweep.csv.
+.PHONY: sweep
+sweep: netlist layout
+	python3 -m model.sweep --corner tt

@@ -32,6 +32,9 @@ class Parameters:
     v_e: float         # V, differential charge residue left at H when S2 opens
     v_os1: float       # V, Gm1 input offset, differential
     noise_loop: float  # V^2, variance of Vgd from .noise on the sampling state, whole band
+    k_cm: float        # 1/V, relative change of I(X+) per volt of G common mode
+    cm_quad: float     # V/A^2, rise of G's common mode with the square of the signal
+    tau_cm: float      # s, lag of G's common mode behind its level (CMFB_G)
     temp_c: float      # C, corner temperature
     i_range: float     # A, largest |I(X+)| that the sinh fit covers
 
@@ -42,9 +45,11 @@ class Parameters:
                 raise ModelError(f"parameter {f.name} is not a finite number: {value!r}")
 
         # plausible ranges catch a unit slip or two parameters swapped
-        checks = [("i0", 1e-12, 1e-6, "A"), ("n", 1.0, 3.0, ""), ("ch", 10e-15, 10e-12, "F"),
+        checks = [("i0", 1e-12, 1e-6, "A"), ("n", 1.0, 8.0, ""), ("ch", 10e-15, 10e-12, "F"),
                   ("v_e", -10e-3, 10e-3, "V"), ("v_os1", -50e-3, 50e-3, "V"),
-                  ("noise_loop", 0.0, 1e-3, "V^2"), ("temp_c", -60.0, 160.0, "C"),
+                  ("noise_loop", 0.0, 1e-3, "V^2"), ("k_cm", 1.0, 60.0, "1/V"),
+                  ("cm_quad", -1e14, 1e14, "V/A^2"), ("tau_cm", 0.0, 1e-3, "s"),
+                  ("temp_c", -60.0, 160.0, "C"),
                   ("i_range", 1e-10, 1e-5, "A")]
         for name, low, high, unit in checks:
             value = getattr(self, name)
@@ -127,9 +132,15 @@ def offset_step(p):
     return p.v_os1
 
 
-def held_current(vgd_sampled, p):
-    # Iod = 2*I(X+) at Vgd + dV_inj + dV_os, so each residue is carried through the sinh
-    return 2.0 * sinh_current(vgd_sampled + injection_step(p) + offset_step(p), p)
+def common_mode_lag(current, slope, p):
+    # dVcm = tau_cm*cm_quad*d(I^2)/dt: G's common mode, which rises with I^2, settles after S2 opens
+    return p.tau_cm * p.cm_quad * 2.0 * current * slope
+
+
+def held_current(vgd_sampled, dv_cm, p):
+    # Iod = 2*I(X+)*exp(k_cm*dVcm) at Vgd + dV_inj + dV_os: each residue carried through the sinh
+    vgd = vgd_sampled + injection_step(p) + offset_step(p)
+    return 2.0 * sinh_current(vgd, p) * np.exp(p.k_cm * dv_cm)
 
 
 # NOISE, A .NOISE ESTIMATE WITH kT/CH
@@ -157,7 +168,7 @@ class Record:
     amp: float
 
 
-def simulate(amp, p, fs=20e3, settle=4, samples=32, cycles=3):
+def simulate(amp, p, fs=20e3, settle=4, samples=16, cycles=1):
     """Held samples of amp*sin(2*pi*f*t) per side, f = cycles/samples*fs.
 
     The clock starts high (sampling) at t = 0 and falls at 1/(2*fs), as in the
@@ -172,6 +183,9 @@ def simulate(amp, p, fs=20e3, settle=4, samples=32, cycles=3):
     def source(t):
         return amp * np.sin(2.0 * np.pi * frequency * t)
 
+    def source_slope(t):
+        return amp * 2.0 * np.pi * frequency * np.cos(2.0 * np.pi * frequency * t)
+
     vgd = 0.0
     held, inputs, kept = [], [], []
     for k in range(settle + samples):
@@ -180,7 +194,8 @@ def simulate(amp, p, fs=20e3, settle=4, samples=32, cycles=3):
         vgd = track(vgd, t_start, t_fall, source, p)
         vgd_hold = vgd + injection_step(p) + offset_step(p)
         if k >= settle:
-            held.append(held_current(vgd, p))
+            dv_cm = common_mode_lag(source(t_fall), source_slope(t_fall), p)
+            held.append(held_current(vgd, dv_cm, p))
             inputs.append(2.0 * source(t_fall))
             kept.append(vgd_hold)
         vgd = vgd_hold
@@ -205,7 +220,7 @@ def figures(record, p):
             "noise_rms": float(np.sqrt(noise))}
 
 
-def dynamic_range(p, fs=20e3, settle=4, samples=32, cycles=3):
+def dynamic_range(p, fs=20e3, settle=4, samples=16, cycles=1):
     """Largest amplitude with THD <= 1 %, over the zero-signal noise floor.
 
     The search ends at the sinh fit's range (i_range): beyond it the model is not

@@ -30,7 +30,7 @@ from model.abbisa import ModelError, Parameters, dynamic_range, figures, simulat
 ROOT = Path(__file__).resolve().parents[1]
 FS = 20e3
 AMP = 40e-9
-SETTLE, SAMPLES, CYCLES = 4, 32, 3
+SETTLE, SAMPLES, CYCLES = 4, 16, 1
 I_RANGE = 80e-9
 NOISE_BAND = (1.0, 1e9)
 
@@ -164,6 +164,39 @@ def fit_sinh(vgd, ixp, ixn, temp_c, i_range=I_RANGE):
     return i0_na * 1e-9, float(n), float(np.sqrt(np.mean(residual ** 2)))
 
 
+def fit_common_mode_gain(vgd, ixp, ixn, vgd_cm, ixp_cm, ixn_cm, shift=5e-3, i_range=I_RANGE):
+    """k_cm = d(ln I(X+))/dVcm, the mean over 10 nA <= |I(X+)| <= i_range."""
+    if len(vgd) != len(vgd_cm) or np.max(np.abs(np.asarray(vgd) - np.asarray(vgd_cm))) > 1e-9:
+        raise ModelError("Gm2 DC sweeps at the two common modes have different Vgd points")
+    current = (np.asarray(ixp) - np.asarray(ixn)) / 2.0
+    shifted = (np.asarray(ixp_cm) - np.asarray(ixn_cm)) / 2.0
+    inside = (np.abs(current) >= 10e-9) & (np.abs(current) <= i_range)
+    if inside.sum() < 10:
+        raise ModelError("Gm2 DC sweep: too few points between 10 nA and the fit range")
+    ratio = shifted[inside] / current[inside]
+    if np.any(ratio <= 0):
+        raise ModelError("Gm2 DC sweep: I(X+) changes sign with G's common mode")
+    return float(np.mean(np.log(ratio)) / shift)
+
+
+def fit_common_mode_step(time, gcm, step_at=2e-6, low=36e-9, high=44e-9):
+    """cm_quad (rise of G's CM per A^2) and tau_cm (area between the normalised step and 1)."""
+    time, gcm = np.asarray(time), np.asarray(gcm)
+    if time[0] > step_at - 0.5e-6 or time[-1] < step_at + 20e-6:
+        raise ModelError("cm_step: the record does not span the step and 20 us after it")
+    before = np.interp(step_at - 0.1e-6, time, gcm)
+    after = float(np.mean(gcm[time >= time[-1] - 5e-6]))
+    tail = gcm[time >= time[-1] - 5e-6]
+    if np.ptp(tail) > 0.05 * abs(after - before):
+        raise ModelError("cm_step: G's common mode has not settled by the end of the record")
+    if abs(after - before) < 1e-6:
+        raise ModelError("cm_step: G's common mode does not move with the signal")
+    inside = time >= step_at
+    settled = (gcm[inside] - before) / (after - before)
+    tau = float(trapezoid(1.0 - settled, time[inside]))
+    return (after - before) / (high ** 2 - low ** 2), tau
+
+
 def fit_gm1(vhd, igp, ign):
     """Gm1 input offset (vhd at which igp = ign) and gm of one side."""
     difference = np.asarray(igp) - np.asarray(ign)
@@ -205,6 +238,15 @@ def block_parameters(base, header, netlist, temp_c):
     vgd, ixp, ixn = table("gm2_dc", folder / "gm2_dc.dat", ["vgd", "ixp", "ixn"])
     i0, n, fit_rms = fit_sinh(vgd, ixp, ixn, temp_c)
     blocks.update(i0_na=i0 * 1e9, n=n, iq_na=2 * i0 * 1e9, fit_rms_mv=fit_rms * 1e3)
+    shifted = table("gm2_dc", folder / "gm2_cm.dat", ["vgd", "ixp", "ixn"])
+    k_cm = fit_common_mode_gain(vgd, ixp, ixn, *shifted)
+    blocks.update(k_cm_per_v=k_cm)
+
+    folder, _ = finish(start("cm_step", deck_text(ROOT / "benches/model/cm_step.sp", header,
+                                                  netlist), base))
+    time, gcm = table("cm_step", folder / "cm_step.dat", ["time", "gcm"])
+    cm_quad, tau_cm = fit_common_mode_step(time, gcm)
+    blocks.update(cm_quad_uv_per_na2=cm_quad * 1e-12, tau_cm_us=tau_cm * 1e6)
 
     folder, _ = finish(start("gm1_dc", deck_text(ROOT / "benches/model/gm1_dc.sp", header,
                                                  netlist), base))
@@ -232,7 +274,8 @@ def block_parameters(base, header, netlist, temp_c):
                   gdm_op_mv=echoed("noise", text, "gdm_op_mv"))
 
     parameters = Parameters(i0=i0, n=n, ch=ch, v_e=v_e, v_os1=v_os1, noise_loop=noise_loop,
-                            temp_c=temp_c, i_range=I_RANGE)
+                            k_cm=k_cm, cm_quad=cm_quad, tau_cm=tau_cm, temp_c=temp_c,
+                            i_range=I_RANGE)
     return parameters, blocks
 
 

@@ -1,8 +1,10 @@
 """Tests of the behavioural model (model/abbisa.py) and its command bench (model/bench.py).
 
-Known answers: the HD3 of a sinh driven by a sine (modified Bessel functions), and the
-quasi-static tracking error CH*dVg/dt taken through the same harmonic sum. A factor of 2
-in CH or in I0 must move the THD by more than 5 dB (6.0 and 13.6 dB at the set below).
+Known answers: the HD3 of a sinh driven by a sine (modified Bessel functions), the
+quasi-static tracking error CH*dVg/dt taken through the same harmonic sum, and the HD3 of
+the common-mode lag to first order. With the common-mode term off, a factor of 2 in CH or
+in I0 must move the THD by more than 5 dB (6.0 and 16.4 dB at the set below); with it on,
+at this typical set, CH x2 moves it by only 1.0 dB, because the common-mode lag dominates.
 Fits recover planted parameters from the synthetic block records in tests/cases/
 (written by make_model_cases.py). Swapped or missing parameters, a failed block
 simulation, an unreadable record and a bench run outside the sign-off must fail.
@@ -26,8 +28,8 @@ from model import bench                                        # noqa: E402
 from model.abbisa import (ModelError, Parameters, differential_slope, dynamic_range,  # noqa: E402
                           figures, gate_voltage, simulate, sinh_current, thermal_voltage)
 
-TYPICAL = dict(i0=12.8e-9, n=1.3, ch=160e-15, v_e=-0.4e-6, v_os1=0.0, noise_loop=1e-8,
-               temp_c=27.0, i_range=80e-9)
+TYPICAL = dict(i0=26.7e-9, n=4.0, ch=152.7e-15, v_e=-0.435e-6, v_os1=0.0, noise_loop=6.4e-7,
+               k_cm=12.9, cm_quad=5.34e12, tau_cm=2.05e-6, temp_c=27.0, i_range=80e-9)
 
 
 @pytest.fixture(scope="module")
@@ -36,8 +38,13 @@ def typical():
 
 
 @pytest.fixture(scope="module")
-def typical_thd(typical):
-    return figures(simulate(40e-9, typical), typical)["thd_dbc"]
+def tracking():
+    return Parameters(**dict(TYPICAL, tau_cm=0.0))
+
+
+@pytest.fixture(scope="module")
+def tracking_thd(tracking):
+    return figures(simulate(40e-9, tracking), tracking)["thd_dbc"]
 
 
 # SINH TRANSFER
@@ -61,43 +68,67 @@ def test_gate_voltage_inverts_the_transfer(typical):
 
 # TRACKING THROUGH CH
 
-def test_tracking_matches_the_quasi_static_error(typical):
+def test_tracking_matches_the_quasi_static_error(tracking):
     """Held Iod = -iin - 2*CH*n*UT*dI/dt/sqrt(I^2 + (2*I0)^2), with I = amp*sin."""
     amp, fs, samples, cycles = 40e-9, 20e3, 32, 3
-    record = simulate(amp, typical, fs, settle=4, samples=samples, cycles=cycles)
+    record = simulate(amp, tracking, fs, settle=4, samples=samples, cycles=cycles)
     frequency = cycles / samples * fs
     t = (np.arange(4, 4 + samples) + 0.5) / fs
     current = amp * np.sin(2 * np.pi * frequency * t)
     slope = amp * 2 * np.pi * frequency * np.cos(2 * np.pi * frequency * t)
-    ut = thermal_voltage(typical.temp_c)
-    error = typical.ch * typical.n * ut * slope / np.hypot(current, 2 * typical.i0)
-    step = -typical.v_e + typical.v_os1
-    vgd = gate_voltage(-current - error, typical) + step
-    known = thd_from_samples(2 * sinh_current(vgd, typical), 2 * current, cycles, amp)
-    model = figures(record, typical)
+    ut = thermal_voltage(tracking.temp_c)
+    error = tracking.ch * tracking.n * ut * slope / np.hypot(current, 2 * tracking.i0)
+    step = -tracking.v_e + tracking.v_os1
+    vgd = gate_voltage(-current - error, tracking) + step
+    known = thd_from_samples(2 * sinh_current(vgd, tracking), 2 * current, cycles, amp)
+    model = figures(record, tracking)
     assert model["hd3_dbc"] == pytest.approx(known["hd3_dbc"], abs=0.1)
     assert model["thd_dbc"] == pytest.approx(known["thd_dbc"], abs=0.1)
     assert model["gain"] == pytest.approx(-1.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("name,factor", [("ch", 2.0), ("ch", 0.5), ("i0", 2.0), ("i0", 0.5)])
-def test_a_factor_of_two_moves_the_thd(typical, typical_thd, name, factor):
-    changed = dataclasses.replace(typical, **{name: getattr(typical, name) * factor})
-    moved = figures(simulate(40e-9, changed), changed)["thd_dbc"] - typical_thd
+def test_a_factor_of_two_moves_the_tracking_thd(tracking, tracking_thd, name, factor):
+    changed = dataclasses.replace(tracking, **{name: getattr(tracking, name) * factor})
+    moved = figures(simulate(40e-9, changed), changed)["thd_dbc"] - tracking_thd
     assert abs(moved) > 5.0, f"{name} x{factor} moved THD by {moved:.2f} dB only"
 
 
-def test_charge_residue_gives_hd2(typical, typical_thd):
-    residue = dataclasses.replace(typical, v_e=200e-6)
+def test_charge_residue_gives_hd2(tracking, tracking_thd):
+    residue = dataclasses.replace(tracking, v_e=1e-3)
     model = figures(simulate(40e-9, residue), residue)
     assert model["hd2_dbc"] > -70.0
-    assert model["thd_dbc"] > typical_thd + 3.0
+    assert model["thd_dbc"] > tracking_thd + 3.0
+
+
+# COMMON-MODE LAG
+
+def test_common_mode_lag_gives_its_first_order_hd3(typical):
+    """Iod = -2*I*(1 + eps*sin(2*theta)), eps = k_cm*tau_cm*cm_quad*A^2*w, so HD3 = eps/2."""
+    lag = dataclasses.replace(typical, ch=10e-15, v_e=0.0)
+    amp, omega = 40e-9, 2 * np.pi * 1250.0
+    eps = lag.k_cm * lag.tau_cm * lag.cm_quad * amp ** 2 * omega
+    model = figures(simulate(amp, lag), lag)
+    assert model["hd3_dbc"] == pytest.approx(20 * np.log10(eps / 2), abs=0.1)
+
+
+def test_common_mode_lag_doubles_with_tau(typical):
+    base = figures(simulate(40e-9, typical), typical)["hd3_dbc"]
+    slower = dataclasses.replace(typical, tau_cm=2 * typical.tau_cm)
+    assert figures(simulate(40e-9, slower), slower)["hd3_dbc"] - base > 4.0
+
+
+def test_ch_moves_the_typical_thd_little(typical):
+    base = figures(simulate(40e-9, typical), typical)["thd_dbc"]
+    doubled = dataclasses.replace(typical, ch=2 * typical.ch)
+    assert figures(simulate(40e-9, doubled), doubled)["thd_dbc"] - base == pytest.approx(1.0,
+                                                                                         abs=0.3)
 
 
 # NOISE AND DYNAMIC RANGE
 
-def test_ktc_sets_the_snr(typical):
-    quiet = dataclasses.replace(typical, noise_loop=0.0)
+def test_ktc_sets_the_snr(tracking):
+    quiet = dataclasses.replace(tracking, noise_loop=0.0)
     model = figures(simulate(40e-9, quiet), quiet)
     # <cosh^2> over the record is 1 + amp^2/(8*I0^2)
     mean_cosh = np.sqrt(1 + 40e-9 ** 2 / (8 * quiet.i0 ** 2))
@@ -124,6 +155,9 @@ def test_swapped_parameters_fail():
     with pytest.raises(ModelError, match="swapped"):
         Parameters(**swapped)
     swapped = dict(TYPICAL, ch=TYPICAL["v_e"], v_e=TYPICAL["ch"])
+    with pytest.raises(ModelError, match="plausible range"):
+        Parameters(**swapped)
+    swapped = dict(TYPICAL, k_cm=TYPICAL["tau_cm"], tau_cm=TYPICAL["k_cm"])
     with pytest.raises(ModelError, match="plausible range"):
         Parameters(**swapped)
 
@@ -154,6 +188,26 @@ def test_sinh_fit_rejects_an_inverting_core():
     vgd, ixp, ixn = bench.table("gm2_dc", CASES / "model_gm2_sinh.txt", ["vgd", "ixp", "ixn"])
     with pytest.raises(ModelError, match="monotonically"):
         bench.fit_sinh(vgd, ixn, ixp, 27.0)
+
+
+def test_common_mode_gain_fit_recovers_the_planted_shift():
+    sweep = bench.table("gm2_dc", CASES / "model_gm2_sinh.txt", ["vgd", "ixp", "ixn"])
+    shifted = bench.table("gm2_dc", CASES / "model_gm2_cm.txt", ["vgd", "ixp", "ixn"])
+    assert bench.fit_common_mode_gain(*sweep, *shifted) == pytest.approx(14.0, rel=1e-6)
+
+
+def test_common_mode_step_fit_recovers_rise_and_tau():
+    time, gcm = bench.table("cm_step", CASES / "model_cm_step.txt", ["time", "gcm"])
+    cm_quad, tau = bench.fit_common_mode_step(time, gcm)
+    assert cm_quad == pytest.approx(5e12, rel=1e-3)
+    assert tau == pytest.approx(2e-6, rel=0.01)
+
+
+def test_common_mode_step_cut_short_fails():
+    time, gcm = bench.table("cm_step", CASES / "model_cm_step.txt", ["time", "gcm"])
+    keep = time < 12e-6
+    with pytest.raises(ModelError, match="does not span"):
+        bench.fit_common_mode_step(time[keep], gcm[keep])
 
 
 def test_gm1_fit_recovers_the_planted_offset():

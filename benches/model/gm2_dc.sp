@@ -1,6 +1,7 @@
 Abbisa model: DC transfer of the Gm2 sinh core, X held at vref_x
 * G common mode from the cell's own abbisa_bias (vref_g); X+ and X- held at vref_x; CM pair off.
-* Record gm2_dc.dat: vgd = Vgp - Vgn, ixp and ixn the currents the cell delivers into X+ and X-.
+* Record gm2_dc.dat: vgd = Vgp - Vgn, ixp and ixn the currents the cell delivers into X+ and X-;
+* gm2_cm.dat the same with G's common mode 5 mV above vref_g.
 
 * supplies: Vdd feeds the block only
 Vdd vdd 0 {vdd}
@@ -13,10 +14,11 @@ Rref vdb iref 1G
 Cref vdb iref 50f
 Xbias vdb 0 iref 0 0 vbp vbias vbr vref_g vref_x pdi abbisa_bias
 
-* G: vref_g +- vgd/2
+* G: vref_g + vgcm +- vgd/2
 Vgdm gdm 0 0
-Egp gp 0 vol='v(vref_g) + v(gdm)/2'
-Egn gn 0 vol='v(vref_g) - v(gdm)/2'
+Vgcm gcm 0 0
+Egp gp 0 vol='v(vref_g) + v(gcm) + v(gdm)/2'
+Egn gn 0 vol='v(vref_g) + v(gcm) - v(gdm)/2'
 
 * X held at vref_x
 Exp xp 0 vref_x 0 1
@@ -36,5 +38,12 @@ let ixn = i(Exn)
 set wr_singlescale
 set wr_vecnames
 wrdata gm2_dc.dat vgd ixp ixn
+* the same with G's common mode 5 mV higher
+alter Vgcm dc=5m
+dc Vgdm -0.4 0.4 2m
+let vgd = v(gdm)
+let ixp = i(Exp)
+let ixn = i(Exn)
+wrdata gm2_cm.dat vgd ixp ixn
 .endc
 .end

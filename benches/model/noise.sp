@@ -4,6 +4,9 @@ Abbisa model: noise of the sampling state at G, zero input
 * this .noise of the sampling state is the estimate of what S2 freezes onto G at the end of sampling.
 * Record noise.dat: the spectrum of Vgp - Vgn in V/sqrt(Hz).
 .param fs=20e3
+* 1 TOhm from every node to ground, as in stb: without it the noise analysis found no operating
+* point of its own at tt (gmin stepping had found one for the op before it)
+.option rshunt=1e12
 .param mode=0
 .include benches/fixture.inc
 * The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
@@ -20,7 +23,7 @@ Xclk vdd 0 clk pdp phi1 phi1e phi2 abbisa_clkgen
 .nodeset v(phi1)={vdd} v(phi1e)={vdd} v(phi2)=0
 Xcore vdd 0 inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
 + gp gn gp gn vbn vbn vbx vbx pdp pdp abbisa_core
-Iinp 0 sp 0
+Iinp 0 sp DC 0 AC 1
 Iinn 0 sn 0
 .control
 set num_threads=1

@@ -6,6 +6,9 @@ so); edit this script and run `python3 tests/cases/make_model_cases.py`, never t
 
 - model_gm2_sinh.txt: a Gm2 DC sweep as benches/model/gm2_dc.sp writes it, an exact sinh
   with I0 = 12 nA and n = 1.35 at 27 C, plus a common current of 3 nA on both sides;
+- model_gm2_cm.txt: the same core with G's common mode 5 mV higher, k_cm = 14 per volt;
+- model_cm_step.txt: G's common mode after the 36 -> 44 nA step at 2 us, a first-order
+  rise of 3.2 mV (cm_quad 5e12 V/A^2) with a 2 us time constant;
 - model_gm1_offset.txt: a Gm1 DC sweep as benches/model/gm1_dc.sp writes it, linear with
   1 uS per side and an input offset of +0.7 mV;
 - model_block_failed.txt: the end of an ngspice log whose analysis stopped.
@@ -21,6 +24,7 @@ ELECTRON = 1.602176634e-19
 
 I0, N, TEMP_C = 12e-9, 1.35, 27.0
 GM1, OFFSET = 1e-6, 0.7e-3
+K_CM, CM_QUAD, TAU_CM = 14.0, 5e12, 2e-6
 
 
 def table(path, names, columns):
@@ -34,6 +38,15 @@ def main():
     ixp = 2 * I0 * np.sinh(vgd / (2 * N * ut)) + 3e-9
     ixn = -2 * I0 * np.sinh(vgd / (2 * N * ut)) + 3e-9
     table(HERE / "model_gm2_sinh.txt", ["vgd", "ixp", "ixn"], [vgd, ixp, ixn])
+
+    shift = np.exp(K_CM * 5e-3)
+    table(HERE / "model_gm2_cm.txt", ["vgd", "ixp", "ixn"],
+          [vgd, (ixp - 3e-9) * shift + 3e-9, (ixn - 3e-9) * shift + 3e-9])
+
+    time = np.concatenate([np.arange(0, 2e-6, 50e-9), 2e-6 + np.geomspace(1e-10, 38e-6, 400)])
+    rise = CM_QUAD * (44e-9 ** 2 - 36e-9 ** 2)
+    gcm = 0.23 + np.where(time > 2e-6, rise * (1 - np.exp(-(time - 2e-6) / TAU_CM)), 0.0)
+    table(HERE / "model_cm_step.txt", ["time", "gcm", "gdm"], [time, gcm, 0 * time - 0.1])
 
     vhd = np.arange(-50, 51) * 0.1e-3
     igp = -GM1 * (vhd - OFFSET) / 2 + 20e-9
