@@ -1,9 +1,12 @@
 """Behavioural model of the Abbisa sample-and-hold: held samples of a coherent tone.
 
-Each error term follows the loop and error analysis of "A 24nW, 0.65-V, 74-dB SNDR,
-83-dB DR, class-AB current-mode sample and hold circuit" (sections III and IV), with
-its parameters fitted from block simulations at one corner. Currents are per side
-unless named differential (iod, iin); Vgd is the differential Gm2 input, Vgp - Vgn.
+The sinh transfer, the tracking through CH and the residue of charge and offset follow
+the loop and error analysis of "A 24nW, 0.65-V, 74-dB SNDR, 83-dB DR, class-AB
+current-mode sample and hold circuit" (sections III and IV). A fifth term is this cell's
+own: G's common mode rises with the square of the signal and lags it through CMFB_G, and
+when S2 opens it settles to its level, which scales the held current. Every parameter is
+fitted from block simulations at one corner. Currents are per side unless named
+differential (iod, iin); Vgd is the differential Gm2 input, Vgp - Vgn.
 """
 from dataclasses import dataclass, fields
 

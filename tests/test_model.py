@@ -6,10 +6,11 @@ the common-mode lag to first order. With the common-mode term off, a factor of 2
 in I0 must move the THD by more than 5 dB (6.0 and 16.4 dB at the set below); with it on,
 at this typical set, CH x2 moves it by only 1.0 dB, because the common-mode lag dominates.
 Fits recover planted parameters from the synthetic block records in tests/cases/
-(written by make_model_cases.py). Swapped or missing parameters, a failed block
+(written by tests/cases/model/make_cases.py). Swapped or missing parameters, a failed block
 simulation, an unreadable record and a bench run outside the sign-off must fail.
 """
 import dataclasses
+import importlib.util
 import os
 import subprocess
 import sys
@@ -20,7 +21,7 @@ import pytest
 from scipy.special import iv
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT))
 
 from measure.thd import amplitudes, thd_from_samples          # noqa: E402
@@ -177,7 +178,7 @@ def test_parameter_not_a_number_fails():
 # FITS FROM BLOCK RECORDS
 
 def test_sinh_fit_recovers_the_planted_core():
-    vgd, ixp, ixn = bench.table("gm2_dc", CASES / "model_gm2_sinh.txt", ["vgd", "ixp", "ixn"])
+    vgd, ixp, ixn = bench.table("gm2_dc", CASES / "gm2_sinh.txt", ["vgd", "ixp", "ixn"])
     i0, n, rms = bench.fit_sinh(vgd, ixp, ixn, 27.0)
     assert i0 == pytest.approx(12e-9, rel=1e-3)
     assert n == pytest.approx(1.35, rel=1e-3)
@@ -185,33 +186,33 @@ def test_sinh_fit_recovers_the_planted_core():
 
 
 def test_sinh_fit_rejects_an_inverting_core():
-    vgd, ixp, ixn = bench.table("gm2_dc", CASES / "model_gm2_sinh.txt", ["vgd", "ixp", "ixn"])
+    vgd, ixp, ixn = bench.table("gm2_dc", CASES / "gm2_sinh.txt", ["vgd", "ixp", "ixn"])
     with pytest.raises(ModelError, match="monotonically"):
         bench.fit_sinh(vgd, ixn, ixp, 27.0)
 
 
 def test_common_mode_gain_fit_recovers_the_planted_shift():
-    sweep = bench.table("gm2_dc", CASES / "model_gm2_sinh.txt", ["vgd", "ixp", "ixn"])
-    shifted = bench.table("gm2_dc", CASES / "model_gm2_cm.txt", ["vgd", "ixp", "ixn"])
+    sweep = bench.table("gm2_dc", CASES / "gm2_sinh.txt", ["vgd", "ixp", "ixn"])
+    shifted = bench.table("gm2_dc", CASES / "gm2_cm.txt", ["vgd", "ixp", "ixn"])
     assert bench.fit_common_mode_gain(*sweep, *shifted) == pytest.approx(14.0, rel=1e-6)
 
 
 def test_common_mode_step_fit_recovers_rise_and_tau():
-    time, gcm = bench.table("cm_step", CASES / "model_cm_step.txt", ["time", "gcm"])
+    time, gcm = bench.table("cm_step", CASES / "cm_step.txt", ["time", "gcm"])
     cm_quad, tau = bench.fit_common_mode_step(time, gcm)
     assert cm_quad == pytest.approx(5e12, rel=1e-3)
     assert tau == pytest.approx(2e-6, rel=0.01)
 
 
 def test_common_mode_step_cut_short_fails():
-    time, gcm = bench.table("cm_step", CASES / "model_cm_step.txt", ["time", "gcm"])
+    time, gcm = bench.table("cm_step", CASES / "cm_step.txt", ["time", "gcm"])
     keep = time < 12e-6
     with pytest.raises(ModelError, match="does not span"):
         bench.fit_common_mode_step(time[keep], gcm[keep])
 
 
 def test_gm1_fit_recovers_the_planted_offset():
-    vhd, igp, ign = bench.table("gm1_dc", CASES / "model_gm1_offset.txt", ["vhd", "igp", "ign"])
+    vhd, igp, ign = bench.table("gm1_dc", CASES / "gm1_offset.txt", ["vhd", "igp", "ign"])
     offset, gm = bench.fit_gm1(vhd, igp, ign)
     assert offset == pytest.approx(0.7e-3, rel=1e-6)
     assert gm == pytest.approx(1e-6, rel=1e-6)
@@ -219,8 +220,19 @@ def test_gm1_fit_recovers_the_planted_offset():
 
 # FAILED BLOCK SIMULATIONS
 
+def test_cases_are_what_the_generator_writes(tmp_path):
+    spec = importlib.util.spec_from_file_location("make_model_cases", CASES / "make_cases.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    generator.main(tmp_path)
+    written = sorted(p.name for p in tmp_path.glob("*.txt"))
+    assert written == sorted(p.name for p in CASES.glob("*.txt"))
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
 def test_failed_block_log_fails():
-    text = (CASES / "model_block_failed.txt").read_text()
+    text = (CASES / "block_failed.txt").read_text()
     with pytest.raises(ModelError, match="simulation gm2_dc failed: Error: Iteration limit"):
         bench.check_log("gm2_dc", text)
 
@@ -242,7 +254,7 @@ def test_missing_figure_fails():
 
 def test_changed_source_deck_fails():
     with pytest.raises(ModelError, match="found 0 times"):
-        bench.deck_text(CASES / "model_block_failed.txt", "h", "n",
+        bench.deck_text(CASES / "block_failed.txt", "h", "n",
                         bench.transistor_edits())
 
 
