@@ -79,3 +79,9 @@ plot-pm:
 	python3 doc/plot_pm.py doc/loop_pm.csv
 plot-thd:
 	python3 doc/plot_thd.py $(THD_SWEEP)
+
+# The model against amplitude and the transistors at 10-60 nA, at typical on the extracted core (outside CI:
+# about half an hour). Writes doc/model_sweep.md and doc/model_sweep.csv.
+.PHONY: sweep
+sweep: netlist layout
+	python3 -m model.sweep --corner tt
