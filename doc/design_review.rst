@@ -55,9 +55,11 @@ Review of the plan
      - The current that charges CH flows through X: odd harmonics, -40 dBc at 0.6 pF.
      - high
      - CH 150 fF, x = A/Iq about 2, S2 dummies.
-     - thd20k and thd200k at every corner (sign-off run); the model's tracking term comes with the
-       model.
-     - shown; model term pending
+     - thd20k and thd200k at every corner (sign-off run). The model's tracking term
+       (``model/abbisa.py``, CH dVg/dt through X) with CH and the loop's settling from block decks;
+       model_thd at tt, model less transistors +1.10 dB (model bench, sign-off run on a fresh
+       clone, extracted leaves); a factor of 2 in CH is caught by ``tests/test_model.py``.
+     - shown
    * - F6 start-up: pd exit, mode 1, dead bias
      - After pd the nodes start from the clamps; a mode change was never run; a dead bias passes
        figures taken against on-chip references.
@@ -69,13 +71,17 @@ Review of the plan
        tt, mode 0, the fixture's Iref and its 1 GOhm || 50 fF left out, sign-off sim outside CI, on
        the netlist that still had the vs follower) gave no figure: the node guard voided it (inp
        2.33 V above vdd).
-     - open: the CM errors exceed +-10 mV (pending)
+     - open: the CM errors exceed +-10 mV at ss and ff, and the pd entry's 2.5-8 mV dip of G
+       below vss voids every run through the node guard (pending)
    * - F7 noise budget
      - 28 pA rms was given to noise alone, while SNDR includes distortion.
      - medium
      - The stretch row sndr_model is printed, never traded against THD.
-     - sndr_model on the model.
-     - pending (model not built)
+     - sndr_model on the model: 42.1-42.7 dB over tt, ss, ff (stretch, missed; model bench,
+       sign-off run on a fresh clone, extracted leaves, noise a .noise estimate with kT/CH). The
+       sampled noise is the cell's wideband current noise over the loop's bandwidth, which the
+       200 kS/s mode sets.
+     - open (stretch row pending)
    * - F8 CI time
      - Fixed settle times simulate wasted periods.
      - medium
@@ -87,8 +93,8 @@ Review of the plan
      - vdd*(i(vdd) + iref) is negative and counts iref twice.
      - medium
      - power = -vdd * mean(i(Vdd)), the IP and iref alone on Vdd.
-     - power at tt (sign-off run). The sign and count are shown; the figure itself, 263.7 nW on
-       the extracted leaves, is over the 250 nW row (pending, design note 40).
+     - power at tt (sign-off run). The sign and count are shown; the figure, 247.8 nW on the
+       extracted leaves, meets the 250 nW row since the vbias reference moved (design note 42).
      - shown
    * - F10 func's worst hides a sign
      - max() of signed errors lets -3 % pass beside +0.2 %.
@@ -170,8 +176,9 @@ specification only, before the design work; the plan was revised on these findin
      - Unit-width ratios; the fixed load sized once; both CM loops re-run at every corner and mode
        (stb_cmfb). The +-10 mV is the start-up bench's own criterion and is kept.
      - stb_cmfb at every corner and mode (sign-off run); offset (30 samples).
-     - open: G CM error up to 24 mV, X CM up to 36 mV (stb_cmfb operating points, CI run, extracted
-       leaves; pending)
+     - open: G CM error -12.9 to +10.6 mV, X CM -19.4 to +21.7 mV over tt, ss, ff and both modes
+       (stb_cmfb operating points, sign-off run on a fresh clone, extracted leaves; within
+       +-10 mV at tt; pending)
    * - C5 pdi polarity and power-down drive
      - Two inversions after a rising timer give the wrong sense, and a bias-fed inverter floats in
        power-down.
@@ -246,8 +253,9 @@ with the specification only, before the leaves were drawn.
    * - D4 CMFB_G has no DC gain
      - A diode-load CMFB_G leaves a static G CM error of tens of mV over corners and modes.
      - medium
-     - Not fixed: three attempts on the ratios are recorded (design note 26); a CMFB_G with DC
-       gain is the listed next step.
+     - Not fixed: three attempts on the ratios are recorded (design note 26); the vbias
+       reference at ~1.16 Iu (design note 42) centred the error over the corners (G -12.9 to
+       +10.6 mV); a CMFB_G with DC gain is the listed next step.
      - stb_cmfb operating points; startup's +-10 mV criterion.
      - open (pending)
    * - D5 core assembly not drawn or extracted

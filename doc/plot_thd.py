@@ -1,4 +1,5 @@
-"""THD against input amplitude: the behavioural model as a line, the transistor-level runs as markers.
+"""THD against input amplitude: the behavioural model as a line, the transistor-level runs as markers;
+the model's SNDR (noise a .noise estimate with kT/CH) on the same amplitude axis, log scale.
 
     python3 doc/plot_thd.py [doc/model_sweep.csv]
 
@@ -26,16 +27,19 @@ def read_sweep(path):
     if reader.fieldnames != COLUMNS:
         fail(f"{path}: columns {reader.fieldnames}, expected {COLUMNS}")
     points = {name: [] for name in SOURCES}
+    sndr = []
     for number, row in enumerate(reader, start=3):
         if row["source"] not in SOURCES:
             fail(f"{path}: line {number} has source {row['source']!r}")
         try:
             points[row["source"]].append((float(row["amp_na"]), float(row["thd_dbc"])))
+            if row["source"] == "model" and row["sndr_db"]:
+                sndr.append((float(row["amp_na"]), float(row["sndr_db"])))
         except (TypeError, ValueError):
             fail(f"{path}: line {number} is not a row of numbers")
     if not points["model"] and not points["transistor"]:
         fail(f"{path}: no points")
-    return note, {name: sorted(p) for name, p in points.items()}
+    return note, {name: sorted(p) for name, p in points.items()}, sorted(sndr)
 
 
 def main():
@@ -46,7 +50,7 @@ def main():
     path = Path(a.csv).resolve()
     if not path.is_file():
         fail(f"no sweep at {path}")
-    note, points = read_sweep(path)
+    note, points, sndr = read_sweep(path)
 
     import matplotlib
     matplotlib.use("Agg")
@@ -59,11 +63,21 @@ def main():
     if points["transistor"]:
         amp, thd = zip(*points["transistor"])
         ax.plot(amp, thd, "o", mfc="none", color="C3", label=SOURCES["transistor"])
-    ax.set_xlabel("amplitude (nA)")
+    ax.set_xscale("log")
+    ax.set_xlabel("amplitude per input (nA)")
     ax.set_ylabel("THD (dBc)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8)
-    ax.set_title("THD against amplitude", fontsize=9)
+    ax.set_ylim(bottom=-140)
+    ax.grid(True, which="both", alpha=0.3)
+    handles, labels = ax.get_legend_handles_labels()
+    if sndr:
+        ax2 = ax.twinx()
+        amp, value = zip(*sndr)
+        ax2.plot(amp, value, "--", color="C2", label="model SNDR (.noise estimate)")
+        ax2.set_ylabel("SNDR (dB)")
+        more, names = ax2.get_legend_handles_labels()
+        handles, labels = handles + more, labels + names
+    ax.legend(handles, labels, fontsize=8, loc="upper left")
+    ax.set_title("THD and SNDR against amplitude, 20 kS/s", fontsize=9)
     wrapped = textwrap.wrap(note, 120)
     fig.tight_layout(rect=(0, 0.035 * len(wrapped), 1, 1))
     footer(fig, "\n".join(wrapped))

@@ -21,11 +21,14 @@ SUPPLY_END = "<!-- end of supply -->"
 
 
 def bench_times(spec):
-    """A table: bench, runs, longest run in seconds (log written less deck written)."""
+    """A table: bench, runs, longest run in seconds (log written less deck written; for a
+    command bench, its log written less its command line written)."""
     lines = ["| Bench | Runs | Longest run (s) |", "|---|---|---|"]
+    pairs = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
-        spans = [(d / "run.log").stat().st_mtime - (d / "run.sp").stat().st_mtime
-                 for d in bench.iterdir() if (d / "run.log").is_file() and (d / "run.sp").is_file()]
+        spans = [(d / log).stat().st_mtime - (d / deck).stat().st_mtime
+                 for d in bench.iterdir() for deck, log in pairs
+                 if (d / log).is_file() and (d / deck).is_file()]
         if spans:
             lines.append(f"| {bench.name} | {len(spans)} | {max(spans):.0f} |")
     return "\n".join(lines)

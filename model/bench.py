@@ -6,10 +6,13 @@ Run by the sign-off from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_TEMP set. Every deck is written into its own
 folder under SIGNOFF_DIR with the corner's header and netlist included, and run by
 ngspice there. The transistor record (thd20k's deck on a shorter coherent record) runs
-beside the block decks, so at most two simulations run at once.
+beside the block decks, so at most two simulations run at once. It runs at the corners in
+TRANSISTOR_CORNERS only, those where the row model_thd is judged (tt); elsewhere the bench
+gives the model's figures alone.
 
-Prints thd_delta_db (model THD less transistor THD on the same record), sndr_db and dr_db
-(noise a .noise estimate with kT/CH), and the fitted parameters, as "name = number".
+Prints thd_delta_db (model THD less transistor THD on the same record, where the record
+runs), sndr_db and dr_db (noise a .noise estimate with kT/CH), and the fitted parameters,
+as "name = number".
 Exits 1 with "error: ..." when a simulation, a fit or the model fails.
 """
 import json
@@ -33,6 +36,7 @@ AMP = 40e-9
 SETTLE, SAMPLES, CYCLES = 4, 16, 1
 I_RANGE = 80e-9
 NOISE_BAND = (1.0, 1e9)
+TRANSISTOR_CORNERS = ("tt",)   # the specification compares model and transistors at typical
 
 
 # DECKS
@@ -222,7 +226,7 @@ def integrated_noise(frequency, density, band=NOISE_BAND):
 # BENCH
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
     missing = [n for n in names if not os.environ.get(n)]
     if missing:
         raise ModelError(f"not run by the sign-off: {', '.join(missing)} not set")
@@ -288,27 +292,35 @@ def transistor_thd(folder, amp=AMP, settle=SETTLE, samples=SAMPLES, cycles=CYCLE
 
 
 def model_lines(parameters, blocks, transistor):
+    """Figure lines; transistor is None where the transistor record is not run."""
     model = figures(simulate(AMP, parameters, FS, SETTLE, SAMPLES, CYCLES), parameters)
     dr = dynamic_range(parameters, FS, SETTLE, SAMPLES, CYCLES)
     lines = [f"# record: {SETTLE} settle + {SAMPLES} samples, {CYCLES} cycles, "
-             f"{CYCLES / SAMPLES * FS:g} Hz at {FS:g} S/s, {AMP * 1e9:g} nA, on the model "
-             f"and on the transistors (thd20k's deck)",
+             f"{CYCLES / SAMPLES * FS:g} Hz at {FS:g} S/s, {AMP * 1e9:g} nA, on the model"
+             + (" and on the transistors (thd20k's deck)" if transistor else ""),
              "# noise: a .noise estimate of the sampling state with kT/CH folded into the "
              "band (ngspice has no periodic noise analysis)"]
+    if transistor is None:
+        lines.append("# no transistor record at this corner: model_thd is judged at "
+                     + ", ".join(TRANSISTOR_CORNERS) + " only")
     if dr["limited_by_range"]:
         lines.append(f"# dr_db: THD stays under 1% up to the sinh fit's end, "
                      f"{dr['top'] * 1e9:g} nA, which is taken as the top")
+    compared = {} if transistor is None else {
+        "thd_delta_db": model["thd_dbc"] - transistor["thd_dbc"]}
+    measured = {} if transistor is None else {
+        "transistor_thd_dbc": transistor["thd_dbc"],
+        "transistor_hd2_dbc": transistor["hd2_dbc"],
+        "transistor_hd3_dbc": transistor["hd3_dbc"],
+        "transistor_gain": transistor["gain"]}
     figures_out = {
-        "thd_delta_db": model["thd_dbc"] - transistor["thd_dbc"],
+        **compared,
         "sndr_db": model["sndr_db"],
         "dr_db": dr["dr_db"],
         "model_thd_dbc": model["thd_dbc"],
         "model_hd2_dbc": model["hd2_dbc"],
         "model_hd3_dbc": model["hd3_dbc"],
-        "transistor_thd_dbc": transistor["thd_dbc"],
-        "transistor_hd2_dbc": transistor["hd2_dbc"],
-        "transistor_hd3_dbc": transistor["hd3_dbc"],
-        "transistor_gain": transistor["gain"],
+        **measured,
         "snr_db": model["snr_db"],
         "noise_rms_na": model["noise_rms"] * 1e9,
         "dr_top_na": dr["top"] * 1e9,
@@ -326,16 +338,21 @@ def main():
         base = Path(env["SIGNOFF_DIR"])
         temp_c = float(env["SIGNOFF_TEMP"])
         header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        deck = deck_text(ROOT / "benches/thd20k.sp", header, netlist, transistor_edits())
-        job = start("transistor", deck, base)
+        job = None
+        if env["SIGNOFF_CORNER"] in TRANSISTOR_CORNERS:
+            deck = deck_text(ROOT / "benches/thd20k.sp", header, netlist, transistor_edits())
+            job = start("transistor", deck, base)
         try:
             parameters, blocks = block_parameters(base, header, netlist, temp_c)
         except ModelError:
-            job[2].kill()
-            job[2].wait()
+            if job:
+                job[2].kill()
+                job[2].wait()
             raise
-        folder, _ = finish(job)
-        transistor = transistor_thd(folder)
+        transistor = None
+        if job:
+            folder, _ = finish(job)
+            transistor = transistor_thd(folder)
         (base / "parameters.json").write_text(json.dumps(vars(parameters), indent=1) + "\n")
         lines = model_lines(parameters, blocks, transistor)
     except ModelError as exc:

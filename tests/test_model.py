@@ -274,7 +274,8 @@ def test_block_simulation_without_its_cells_fails(tmp_path):
     (tmp_path / "cells.spice").write_text("* no cells\n")
     env = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_DIR=str(tmp_path),
                SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_TEMP="27")
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_TEMP="27",
+               SIGNOFF_CORNER="tt")
     proc = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=300)
     assert proc.returncode == 1

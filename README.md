@@ -94,7 +94,7 @@ Simulation time of each bench in that run (F8), from each run folder's deck and 
 ## Set-up
 
 Tools: ngspice 45, xschem, Magic and Netgen, KLayout (the kit's DRC deck), Python 3 with numpy,
-scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command this
+scipy and pytest (and matplotlib for `make plots`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command this
 project is judged by. Only a last line reading SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list (`signoff/pending`).
 

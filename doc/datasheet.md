@@ -116,7 +116,37 @@ routed together, so the cell has no total area.
 
 ## Comparison with the reference cell
 
-COMPARISON
+The reference cell is the class-AB current-mode sample-and-hold of the ISCAS 2009 paper "A 24nW,
+0.65-V, 74-dB SNDR, 83-dB DR, class-AB current-mode sample and hold circuit" (section IV), which
+Abbisa builds on. Its figures are those published; Abbisa's name their run.
+
+| Figure | Reference cell (published) | Abbisa |
+|---|---|---|
+| Process, supply | 0.13 um CMOS, 0.65 V | IHP SG13G2 sg13_lv, 1.2 V (1.08-1.32 V) |
+| Simulation kind | periodic steady state and periodic noise (PSS, PNOISE), schematic | ngspice transient on the extracted core leaves; noise a .noise estimate of the sampling state with kT/CH (the model) |
+| Hold capacitor CH | 0.6 pF | 150 fF |
+| Sampling rate | 20 kS/s | 20 kS/s (mode 0); 200 kS/s (mode 1) |
+| Power | 23.8 nW quiescent | POWER_NW nW at tt, mode 0, clocked, with the bias, the clock generator and iref (power, RUN) |
+| SNDR at 40 nA, 1.25 kHz | 74.3 dB | SNDR_DB dB at tt (model, MODEL_RUN) |
+| Dynamic range to 1 % THD | 83.2 dB | DR_DB dB at tt (model, MODEL_RUN) |
+| THD at 40 nA, 20 kS/s | plotted against amplitude (its Fig. 7), no figure in the text | THD_TT dBc at tt (thd20k, RUN) |
+| FoM = P / (2^ENOB fs) | 0.51 nW/MHz as published; its own P and SNDR in this formula give 0.28 nW/MHz | FOM nW/MHz (the same formula, SNDR from the model) |
+
+Where the comparison is not like for like:
+
+- Power: the reference gives the quiescent power of the core at 0.65 V; Abbisa's figure is the
+  average supply power at 1.2 V while clocked at 20 kHz, with its bias mirror, its clock
+  generator and the 5 nA reference counted. Abbisa also carries the 200 kS/s mode, whose loop
+  is ten times faster.
+- Noise: the reference's PNOISE is a periodic noise analysis of the clocked circuit; ngspice
+  has none, so Abbisa's SNDR and dynamic range come from the model, with the sampling state's
+  .noise integrated from 1 Hz to 1 GHz and kT/CH added. This is an estimate, not a periodic
+  noise analysis.
+- Abbisa's noise is the cell's wideband current noise sampled over its loop's bandwidth (loop
+  time constant NOISE_TAU ns at tt in mode 0, a noise bandwidth near 0.85 MHz), which the
+  200 kS/s mode sets; with a quarter of the reference's CH and over two hundred times its Gm2
+  bias (0.1 nA there, about 27 nA here), the sampled noise is far larger. THD, not SNDR, is the specification's binding row.
+- Process and supply differ: the figures compare two designs, not two processes.
 
 ## Not yet met
 

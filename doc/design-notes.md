@@ -274,6 +274,32 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     (note 30); 1 nS is under 1e-2 of CH's admittance at CMFB_G's crossover. Every hold-state point
     then converged (stb_cmfb at tt, ss and ff, both modes, sign-off sim, extracted leaves).
 
+44. **startup voided at the power-down entry: G dips 2.5-8 mV below vss for ~5 ns** (startup,
+    sign-off run on a fresh clone, extracted leaves). A scratch transient at tt, mode 0, saving
+    every node of the loop (the startup deck cut at 1.19 ms) shows the order: when pd rises the
+    bias gates vbias and vbn fall, and while G's pd clamps pull G to vss, Gm1's loads on those
+    gates enter triode, so their channel charge couples the falling gates onto G (about 180 fF
+    of gate to G per side in triode against CH's 150 fF). The same run shows G resting 9.8 nV
+    below vss after 0.19 ms of power-down, as the supply bench finds (G 1.3 nV below vss at tt
+    with the clock on).
+    - Attempt 1, the pd clamps 0.15u/2u instead of 0.15u/0.13u (so that G reaches vss after the
+      bias gates have fallen): the scratch run at tt, mode 0 kept G above vss through the pd
+      entry (least +80 uV) and at +5 uV over the whole power-down, and the layout stayed clean
+      in DRC and LVS (gate contact 0.35 um out). The sign-off sims of startup at tt, ss and ff in
+      both modes then found G 18-24 mV below vss elsewhere in four records, and two stopped on
+      the supply ramp ('timestep too small' at iref, tt mode 0 and ss mode 1). Not kept.
+    The row stays pending: at ss and ff the CM errors stay outside +-10 mV in any case (note 42).
+45. **offset: seeds 15 and 28 find no operating point** (offset, sign-off run on a fresh clone,
+    extracted leaves; seeds 6 and 28 with the netlist before note 42). ngspice's gmin and source
+    stepping and its transient operating point stop with 'timestep too small' at node iref.
+    Tried on seed 15 and 28 (scratch `op` of the offset deck): nodesets of all 189 node voltages
+    from seed 1, node shunts of 100 and 300 GOhm instead of 1 TOhm, itl1 = 1000 with 100 gmin
+    and source steps, and a 200 us transient operating point (optran): none converged. The
+    circuit has its point: seed 15 powered up from a 10 us supply ramp (uic) to iref 0.254 V,
+    vbias 0.127 V and vref_g 0.208 V at 100 us, beside seed 1's 0.253, 0.127 and 0.208 V. A
+    ramped start for every seed would add the bias block's 0.4 ms ready delay to each of the 30
+    runs, which CI's time does not allow; the row stays pending with the 28 figures.
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
@@ -290,6 +316,13 @@ with the 20 ns run on the same netlist (sign-off sim, extracted leaves):
 The whole CI run on a fresh clone then took 20 min 53 s on 8 cores; its longest run is thd20k
 (1141 s), and the README lists each bench's longest run.
 
+The model bench added three runs and its planted fault one more. Its transistor record (thd20k's
+deck on 20 periods) took 346 s of the bench's 351 s at tt; the block decks take under a minute.
+The record now runs at tt only, where the row model_thd is judged; at ss and ff the bench gives
+the model's figures (sndr_model, dr_model) from the block decks alone, in 46 s at ss (sign-off
+sim). A sign-off run on a fresh clone with the record at every corner took 36 min, with another
+two-thread job beside it for 21 of them.
+
 ## Layout
 
 34. **Gm2: LVS found vs shorted to mode.** The mode switch XM18 was drawn gate down, and its drain
@@ -304,3 +337,31 @@ The whole CI run on a fresh clone then took 20 min 53 s on 8 cores; its longest 
     an track three times longer and between the X tracks. Side n of the core is now a shifted copy
     of side p, the mirrors are centred over the core's axis, and the tracks run xp, ap, an, xn:
     ap 4.6 fF, an 4.3 fF, xp 12.1 fF, xn 10.8 fF (signoff extract).
+
+## Model
+
+The model (`model/abbisa.py`) follows the loop and error terms of "A 24nW, 0.65-V, 74-dB SNDR,
+83-dB DR, class-AB current-mode sample and hold circuit" (section III); its parameters are fitted
+from block decks run by the model bench at each corner (`model/bench.py`).
+
+46. **The first model missed the transistors' THD by 14 dB at tt**: with the sinh transfer, the
+    tracking through CH and the charge and offset residue only, it gave -78.0 dBc at 40 nA, the
+    transistors -64.1 dBc on the same 16-sample record (the parameters of the model bench at tt,
+    extracted leaves, with the common-mode term left out). Cause: G's common mode rises with the
+    square of the signal (Gm2's sinh pair draws more total current at the peaks) and CMFB_G
+    follows it with a lag; when S2 opens, the CM settles to its level and scales the held
+    current, an HD3 that the reference cell's analysis has no term for (note 42 found the same
+    slope x level^2 term in the held errors). Fix: a common-mode term with its sensitivity
+    (k_cm, from a Gm2 deck at shifted G CM), its rise with the signal (cm_quad) and CMFB_G's lag
+    (tau_cm, from a CM step deck). Model less transistors: +1.10 dB at tt (model bench, sign-off
+    run on a fresh clone, extracted leaves); -2.03, -0.05, +1.10 and +1.44 dB at 10, 20, 40 and
+    60 nA (`doc/model_sweep.md`, make sweep).
+47. **SNDR 42.1-42.7 dB against the stretch row's 66 dB** (model bench at tt, ss, ff; noise a
+    .noise estimate of the sampling state with kT/CH). The spectrum of Vgp - Vgn is about
+    480 nV/sqrt(Hz) from 10 kHz to 1 MHz and falls above the loop's bandwidth (time constant
+    296 ns at tt, mode 0); it integrates to 780 uV rms, against 170 uV for kT/CH. Through Gm2's
+    0.26 uS that is 0.42 nA rms of held current. The white part is the current noise of Gm2's
+    core and mirrors referred to G; the loop is about ten times faster in mode 0 than 20 kS/s
+    needs, because the 200 kS/s mode shares Gm1's ratios and CH. Not changed: a mode-0 loop
+    slowed by 10 (Gm1's tail or a larger CH switched in by mode) would gain about 10 dB if the
+    density at G stayed, short of the 24 dB needed, and CH enters the tracking error that THD, the binding row, rests on.
