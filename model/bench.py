@@ -36,6 +36,7 @@ AMP = 40e-9
 SETTLE, SAMPLES, CYCLES = 4, 16, 1
 I_RANGE = 80e-9
 NOISE_BAND = (1.0, 1e9)
+TMAX = "100n"                  # step cap of the transistor record
 TRANSISTOR_CORNERS = ("tt",)   # the specification compares model and transistors at typical
 
 
@@ -58,10 +59,14 @@ def deck_text(source, header, netlist, edits=()):
 
 
 def transistor_edits(amp=AMP, settle=SETTLE, samples=SAMPLES, cycles=CYCLES):
-    """thd20k's deck on another coherent record and amplitude."""
+    """thd20k's deck on another coherent record and amplitude, its step capped at 100 ns.
+
+    The cap: at tt the 16-sample record gave -64.092 dBc with the 20 ns cap of thd20k,
+    -64.098 with 50 ns and -64.087 with 100 ns, in 346, 175 and 130 s (design notes, CI time).
+    """
     return [(".param fs=20e3 mode=0 amp=40n fin={5/64*fs}",
              f".param fs=20e3 mode=0 amp={amp:.6g} fin={{{cycles}/{samples}*fs}}"),
-            (".tran 20n {74*tper}", f".tran 20n {{{settle + samples}*tper}}")]
+            (".tran 20n {74*tper}", f".tran 20n {{{settle + samples}*tper}} 0 {TMAX}")]
 
 
 def start(name, text, base):

@@ -321,7 +321,16 @@ deck on 20 periods) took 346 s of the bench's 351 s at tt; the block decks take 
 The record now runs at tt only, where the row model_thd is judged; at ss and ff the bench gives
 the model's figures (sndr_model, dr_model) from the block decks alone, in 46 s at ss (sign-off
 sim). A sign-off run on a fresh clone with the record at every corner took 36 min, with another
-two-thread job beside it for 21 of them.
+two-thread job beside it for 21 of them; with the record at tt only, CI took 31 min 49 s, as the
+sign-off starts the model's runs last (after offset) and its planted fault reruns the record
+alone. The record's step is now capped at 100 ns instead of 20 ns, compared once at tt on the
+same netlist (scratch runs of the bench's record deck, extracted leaves):
+
+| Step cap | Transistor THD, 16 samples (dBc) | HD3 (dBc) | Time |
+|---|---|---|---|
+| 20 ns | -64.092 | -64.154 | 346 s (model bench at tt) |
+| 50 ns | -64.098 | -64.161 | 175 s, beside the 100 ns run |
+| 100 ns | -64.087 | -64.149 | 130 s, beside the 50 ns run |
 
 ## Layout
 
