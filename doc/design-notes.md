@@ -300,6 +300,18 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     ramped start for every seed would add the bias block's 0.4 ms ready delay to each of the 30
     runs, which CI's time does not allow; the row stays pending with the 28 figures.
 
+48. **droop 11.85 nA at ff against 0.4 nA: the figure is the load's settling** (droop, CI run on a
+    fresh clone of 4cc3529, extracted leaves; `doc/hold_g.png`). The bench reads
+    abs(Iod(t_h + 26 us) - Iod(t_h + 1 us)); the load cell, which takes the full-scale step into
+    its X when S3 closes, reads -91.8 nA at t_h + 1 us, -81.0 at 2 us, -79.77 at 3 us and -79.67
+    at 5 us, and the held current then moves 0.26 nA from t_h + 5 us to t_h + 30 us. To be within
+    0.4 nA (0.5 % of 80 nA) at 1 us, the loop must settle in 5.3 time constants, so its time
+    constant must stay under 190 ns, a crossover above 0.85 MHz in mode 0; stb gives 0.40 MHz at
+    ff, mode 0. The crossover goes with gm1/CH: doubling it takes twice Gm1's current, where
+    power is at 247.8 nW of its 250 nW, or half CH, whose effect on pm_loop (49.0 deg at ss,
+    mode 0, against 45) and on kT/CH was not run. Not changed; the row stays pending with this
+    analysis and note 33's three attempts.
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
