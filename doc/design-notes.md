@@ -308,9 +308,11 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     0.4 nA (0.5 % of 80 nA) at 1 us, the loop must settle in 5.3 time constants, so its time
     constant must stay under 190 ns, a crossover above 0.85 MHz in mode 0; stb gives 0.40 MHz at
     ff, mode 0. The crossover goes with gm1/CH: doubling it takes twice Gm1's current, where
-    power is at 247.8 nW of its 250 nW, or half CH, whose effect on pm_loop (49.0 deg at ss,
-    mode 0, against 45) and on kT/CH was not run. Not changed; the row stays pending with this
-    analysis and note 33's three attempts.
+    power is at 247.8 nW of its 250 nW, or half CH. Half CH was tried (scratch runs of the CI
+    run's stb and droop decks with CH+ and CH- at 7.07u x 7.07u, extracted leaves): the
+    crossover rose only to 0.70 MHz at ss and 0.57 MHz at ff, mode 0, pm_loop fell to 29.0 deg at
+    ss and 32.5 deg at tt (46.7 at ff), and droop read 10.4 nA. Not kept; the row stays pending
+    with this analysis and note 33's three attempts.
 
 ## CI time
 
