@@ -297,8 +297,12 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     and source steps, and a 200 us transient operating point (optran): none converged. The
     circuit has its point: seed 15 powered up from a 10 us supply ramp (uic) to iref 0.254 V,
     vbias 0.127 V and vref_g 0.208 V at 100 us, beside seed 1's 0.253, 0.127 and 0.208 V. A
-    ramped start for every seed would add the bias block's 0.4 ms ready delay to each of the 30
-    runs, which CI's time does not allow; the row stays pending with the 28 figures.
+    ramped start without the preset would add the bias block's 0.4 ms ready delay to each of the
+    30 runs. With the ready timer preset (uic, 10 us supply ramp, the timer node at vdd; scratch
+    on seeds 1, 2, 15, 28) the held offsets came out as from the operating point (seed 1
+    0.0175 nA against 0.0173, seed 2 0.0267 against 0.0268, seed 15 0.066 nA), but inp, inn, X
+    and G all dipped 10-53 mV below vss on the ramp, so the guard voided every run, and seed 28
+    stopped at 104 us ('timestep too small' at iref). The row stays pending with the 28 figures.
 
 48. **droop 11.85 nA at ff against 0.4 nA: the figure is the load's settling** (droop, CI run on a
     fresh clone of 4cc3529, extracted leaves; `doc/hold_g.png`). The bench reads
