@@ -287,7 +287,13 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
       entry (least +80 uV) and at +5 uV over the whole power-down, and the layout stayed clean
       in DRC and LVS (gate contact 0.35 um out). The sign-off sims of startup at tt, ss and ff in
       both modes then found G 18-24 mV below vss elsewhere in four records, and two stopped on
-      the supply ramp ('timestep too small' at iref, tt mode 0 and ss mode 1). Not kept.
+      the supply ramp ('timestep too small' at iref, tt mode 0 and ss mode 1). Not kept. Scratch
+      reruns of ff mode 0 and tt mode 1 with G saved place the new dip at the pd exit: G+ and G-
+      at -21 to -23 mV just after 1.2 ms, for up to 6.5 us. The long clamp's channel charge
+      (about 3.6 fC at 0.15u x 2u) goes half onto G when pd falls, about -11 mV on G's 170 fF, and
+      the falling gate couples the rest. A clamp with a half-size dummy on the inverse of pd,
+      as S2 has, would take that charge back; it needs pd's inverse at Gm1, a port that the
+      drawn leaf does not have, and was not built.
     The row stays pending: at ss and ff the CM errors stay outside +-10 mV in any case (note 42).
 45. **offset: seeds 15 and 28 find no operating point** (offset, sign-off run on a fresh clone,
     extracted leaves; seeds 6 and 28 with the netlist before note 42). ngspice's gmin and source
