@@ -86,7 +86,8 @@ Review of the plan
      - Fixed settle times simulate wasted periods.
      - medium
      - Settling in clock periods; offset at tt only; power over 32 clock periods; startup's
-       events 1 ms apart.
+       events 1 ms apart; the model bench's transistor record at tt only, its step capped at
+       100 ns (design notes, CI time).
      - The README's table of each bench's longest run (CI run).
      - shown
    * - F9 power sign and count
