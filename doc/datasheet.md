@@ -133,8 +133,9 @@ The drawn leaves' own rows, each from a block bench on its extracted layout:
 
 ## Typical curves
 
-All at tt (1.2 V, 27 C) on the extracted core; each plot names its run in its footer and is made
-by the script beside it (`make plots`).
+All on the extracted core, at tt (1.2 V, 27 C) unless the plot says otherwise; each plot names its
+run in its footer or title and is made by the script beside it (`make plots`; the hold plot by
+`doc/plot_hold.py`, the layout by `doc/plot_layout.py`).
 
 - Held staircase of the func pattern (`doc/func_staircase.png`, `doc/plot_func.py`):
 
@@ -155,13 +156,19 @@ by the script beside it (`make plots`).
 
   ![start-up](startup.png)
 
-- Hold phase: G holds while the next stage takes the sample (`doc/hold_g.png`, `doc/plot_hold.py`).
+- Hold phase at ff (1.32 V, 70 C): G holds while the next stage takes the sample; the held
+  current rings for about 4 us as the load settles (`doc/hold_g.png`, `doc/plot_hold.py`, from
+  the droop record of the CI run):
+
+  ![hold phase](hold_g.png)
 
 ## Layout
 
 The five core leaves are drawn in Magic by `layout/core.tcl` (`make layout`), clean in the kit's
 KLayout DRC deck and matched in netgen LVS. Gm1's input pair and loads, the Gm2 sinh quad, and
 each CMFB sense pair are common-centroid; CH, Rz and S2 are mirror images on the two sides.
+
+Sizes are the bounding boxes of the GDS that `make layout` writes, read in KLayout:
 
 | Leaf | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
