@@ -311,7 +311,7 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     stopped at 104 us ('timestep too small' at iref). The row stays pending with the 28 figures.
 
 48. **droop 11.85 nA at ff against 0.4 nA: the figure is the load's settling** (droop, CI run on a
-    fresh clone of 4cc3529, extracted leaves; `doc/hold_g.png`). The bench reads
+    fresh clone of 6226a0f, extracted leaves; `doc/hold_g.png`). The bench reads
     abs(Iod(t_h + 26 us) - Iod(t_h + 1 us)); the load cell, which takes the full-scale step into
     its X when S3 closes, reads -91.8 nA at t_h + 1 us, -81.0 at 2 us, -79.77 at 3 us and -79.67
     at 5 us, and the held current then moves 0.26 nA from t_h + 5 us to t_h + 30 us. To be within
@@ -347,7 +347,8 @@ the model's figures (sndr_model, dr_model) from the block decks alone, in 46 s a
 sim). A sign-off run on a fresh clone with the record at every corner took 36 min, with another
 two-thread job beside it for 21 of them; with the record at tt only, CI took 31 min 49 s, as the
 sign-off starts the model's runs last (after offset) and its planted fault reruns the record
-alone. The record's step is now capped at 100 ns instead of 20 ns, compared once at tt on the
+alone. With the 100 ns cap below, the CI run on a fresh clone took 24 min 44 s (4cc3529) and
+25 min 58 s (6226a0f, the same circuits and benches). The record's step is now capped at 100 ns instead of 20 ns, compared once at tt on the
 same netlist (scratch runs of the bench's record deck, extracted leaves):
 
 | Step cap | Transistor THD, 16 samples (dBc) | HD3 (dBc) | Time |
