@@ -300,7 +300,9 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     stepping and its transient operating point stop with 'timestep too small' at node iref.
     Tried on seed 15 and 28 (scratch `op` of the offset deck): nodesets of all 189 node voltages
     from seed 1, node shunts of 100 and 300 GOhm instead of 1 TOhm, itl1 = 1000 with 100 gmin
-    and source steps, and a 200 us transient operating point (optran): none converged. The
+    and source steps, and a 200 us transient operating point (optran): none converged. Of
+    gmin 1e-15 or 1e-10, KLU, abstol 1e-14, vntol 1e-8, other pivot tolerances, and no node
+    shunts, only the last found seed 28's point, and none seed 15's. The
     circuit has its point: seed 15 powered up from a 10 us supply ramp (uic) to iref 0.254 V,
     vbias 0.127 V and vref_g 0.208 V at 100 us, beside seed 1's 0.253, 0.127 and 0.208 V. A
     ramped start without the preset would add the bias block's 0.4 ms ready delay to each of the
