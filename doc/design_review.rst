@@ -68,9 +68,10 @@ Review of the plan
        within +-10 mV of both CM references and 1 % of the held level; pdi holds the core down
        until the bias is back.
      - startup at every corner, both modes (sign-off run). The run with iref removed (startup at
-       tt, mode 0, the fixture's Iref and its 1 GOhm || 50 fF left out, sign-off sim outside CI, on
-       the netlist that still had the vs follower) gave no figure: the node guard voided it (inp
-       2.33 V above vdd).
+       tt, mode 0, the fixture's Iref and its 1 GOhm || 50 fF left out of the CI run's deck of
+       6226a0f, scratch, outside CI, extracted leaves) gave no figure: the node guard voided it
+       (inp 2.45 V above vdd, X- and G+ 63 and 37 mV below vss), and measure.settle on its record
+       found no settling after the supply ramp (CM errors and held level not within limits).
      - open: the CM errors exceed +-10 mV at ss and ff, and the pd entry's 2.5-8 mV dip of G
        below vss voids every run through the node guard (pending)
    * - F7 noise budget
