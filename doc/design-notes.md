@@ -350,7 +350,7 @@ sim). A sign-off run on a fresh clone with the record at every corner took 36 mi
 two-thread job beside it for 21 of them; with the record at tt only, CI took 31 min 49 s, as the
 sign-off starts the model's runs last (after offset) and its planted fault reruns the record
 alone. With the 100 ns cap below, the CI run on a fresh clone took 24 min 44 s (4cc3529) and
-25 min 58 s (6226a0f, the same circuits and benches). The record's step is now capped at 100 ns instead of 20 ns, compared once at tt on the
+25 min 58 s (6226a0f) and 26 min 44 s (0c53b85), the same circuits and benches. The record's step is now capped at 100 ns instead of 20 ns, compared once at tt on the
 same netlist (scratch runs of the bench's record deck, extracted leaves):
 
 | Step cap | Transistor THD, 16 samples (dBc) | HD3 (dBc) | Time |
