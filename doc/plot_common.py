@@ -1,4 +1,5 @@
 """Run folders of signoff sim, and the figure size and footer that the datasheet plots share."""
+import argparse
 import sys
 from pathlib import Path
 
@@ -50,6 +51,25 @@ def run_name(folder):
 
 def footer(fig, text):
     fig.text(0.01, 0.01, text, fontsize=7, color="0.3", ha="left", va="bottom")
+
+
+def run_args(doc, default_run, bench, out):
+    """The command line of a plot of one signoff sim run: its bench folder, corner line,
+    source (extracted or schematic) and the PNG to write."""
+    p = argparse.ArgumentParser(description=doc.split("\n\n")[0])
+    p.add_argument("run", nargs="?", default=default_run)
+    p.add_argument("--out", default=str(out))
+    a = p.parse_args()
+    folder = bench_folder(a.run, bench)
+    corner, source = describe(folder)
+    return folder, corner, source, a.out
+
+
+def finish(fig, lines, out, line_height=0.035):
+    """Footer lines under the axes (each line_height of the figure), then save."""
+    fig.tight_layout(rect=(0, line_height * len(lines), 1, 1))
+    footer(fig, "\n".join(lines))
+    save(fig, out)
 
 
 def save(fig, out):

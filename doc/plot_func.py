@@ -4,12 +4,11 @@
 
 Reads the func record of a signoff sim folder and writes doc/func_staircase.png.
 """
-import argparse
 import sys
 
 import numpy as np
 
-from plot_common import ROOT, FIGSIZE, bench_folder, describe, fail, footer, run_name, save
+from plot_common import ROOT, FIGSIZE, fail, finish, run_args, run_name
 
 sys.path.insert(0, str(ROOT))
 from measure.record import (MeasureError, clock_edges, clocked_samples, hold_phases,  # noqa: E402
@@ -23,12 +22,7 @@ BLANK = 1e-6
 
 
 def main():
-    p = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    p.add_argument("run", nargs="?", default="build/sim/func_tt")
-    p.add_argument("--out", default=str(OUT))
-    a = p.parse_args()
-    folder = bench_folder(a.run, "func")
-    corner, source = describe(folder)
+    folder, corner, source, out = run_args(__doc__, "build/sim/func_tt", "func", OUT)
     try:
         rec = read_record(str(folder / "func.dat"))
         held, inputs, _ = clocked_samples(rec, FS, SETTLE, SAMPLES)
@@ -66,10 +60,8 @@ def main():
     worst = float(np.max(np.abs((held + inputs) / 80e-9 * 100)))
     ax.set_title(f"Held staircase at 20 kS/s, mode 0: the cell holds -Iin "
                  f"(largest error {worst:.2f} % of full scale)", fontsize=9)
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
-    footer(fig, f"func at {corner}, {source}; run {run_name(folder)}; "
-                f"the first 1 us after each clock edge is not drawn")
-    save(fig, a.out)
+    finish(fig, [f"func at {corner}, {source}; run {run_name(folder)}; "
+                 f"the first 1 us after each clock edge is not drawn"], out, 0.04)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plot_common import ROOT, FIGSIZE, fail, footer, save
+from plot_common import ROOT, FIGSIZE, fail, finish
 
 OUT = ROOT / "doc" / "loop_pm.png"
 COLUMNS = ["mode", "idc_fs", "idc_na", "pm_deg", "ugf_hz"]
@@ -66,10 +66,7 @@ def main():
         axis.tick_params(labelsize=8)
     left.legend(fontsize=7)
     fig.suptitle("Sampling-loop gain against the DC input", fontsize=9)
-    wrapped = textwrap.wrap(note, 125)
-    fig.tight_layout(rect=(0, 0.03 * len(wrapped), 1, 1))
-    footer(fig, "\n".join(wrapped))
-    save(fig, a.out)
+    finish(fig, textwrap.wrap(note, 125), a.out, 0.03)
 
 
 if __name__ == "__main__":

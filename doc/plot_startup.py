@@ -4,13 +4,12 @@
 
 Reads the startup record of a signoff sim folder and writes doc/startup.png.
 """
-import argparse
 import re
 import sys
 
 import numpy as np
 
-from plot_common import ROOT, FIGSIZE, bench_folder, describe, fail, footer, run_name, save
+from plot_common import ROOT, FIGSIZE, fail, finish, run_args, run_name
 
 sys.path.insert(0, str(ROOT))
 from measure.record import (HELD_SHARE, MeasureError, clock_edges, hold_phases,  # noqa: E402
@@ -23,12 +22,7 @@ EVENTS_MS = ((0.0, "supply ramp"), (1.0, "pd"), (1.2, "pd exit"), (2.2, "mode 0 
 
 
 def main():
-    p = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    p.add_argument("run", nargs="?", default="build/sim/startup_tt_m0")
-    p.add_argument("--out", default=str(OUT))
-    a = p.parse_args()
-    folder = bench_folder(a.run, "startup")
-    corner, source = describe(folder)
+    folder, corner, source, out = run_args(__doc__, "build/sim/startup_tt_m0", "startup", OUT)
     try:
         rec = read_record(str(folder / "startup.dat"), extra=("gcm", "xcm"))
         phases = hold_phases(clock_edges(rec))
@@ -84,9 +78,7 @@ def main():
     if guard:
         lines.append("the node guard voided this run: " + ", ".join(
             f"{node} {float(volts) * 1e3:+.1f} mV past its rail" for node, volts in guard))
-    fig.tight_layout(rect=(0, 0.035 * len(lines), 1, 1))
-    footer(fig, "\n".join(lines))
-    save(fig, a.out)
+    finish(fig, lines, out)
 
 
 if __name__ == "__main__":

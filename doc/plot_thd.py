@@ -11,7 +11,7 @@ import csv
 import textwrap
 from pathlib import Path
 
-from plot_common import ROOT, FIGSIZE, fail, footer, save
+from plot_common import ROOT, FIGSIZE, fail, finish
 
 OUT = ROOT / "doc" / "thd_amplitude.png"
 COLUMNS = ["source", "amp_na", "thd_dbc", "snr_db", "sndr_db"]
@@ -78,10 +78,7 @@ def main():
         handles, labels = handles + more, labels + names
     ax.legend(handles, labels, fontsize=8, loc="upper left")
     ax.set_title("THD and SNDR against amplitude, 20 kS/s", fontsize=9)
-    wrapped = textwrap.wrap(note, 120)
-    fig.tight_layout(rect=(0, 0.035 * len(wrapped), 1, 1))
-    footer(fig, "\n".join(wrapped))
-    save(fig, a.out)
+    finish(fig, textwrap.wrap(note, 120), a.out)
 
 
 if __name__ == "__main__":
