@@ -29,6 +29,9 @@ Xbias vdd 0 iref modep pdp vbp vbias vbr vref_g vref_x pdib abbisa_bias
 Cpdib pdib 0 5f
 Xclk vdd 0 clk pdp phi1 phi1e phi2 abbisa_clkgen
 .nodeset v(phi1)={vdd} v(phi1e)={vdd} v(phi2)=0
+* Both ready timers start near vdd, where they rest: from 0 the solver had to flip the bias blocks'
+* ready logic, and at fs (1.2 V, 27 C) mode 0 it found no operating point.
+.nodeset v(xbias.tm)={vdd} v(xbiasl.tm)={vdd}
 Xcore vdd 0 inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
 + gp gn gp2 gn2 vbn vbn2 vbx vbx2 pdp pdp abbisa_core
 * the CM loops stay closed here

@@ -27,6 +27,7 @@ EXPECTED_ROWS = {
     "cmfb_x": ["cmfb_x_hold"],
     "gm2": ["gm2_iq"],
     "stb": ["pm_loop", "pm_loop_fs"],
+    "thd20k": ["thd_20k"],
 }
 
 # budgets of the two blocks with no row of their own
@@ -269,10 +270,11 @@ def write_doc(config, benches, judged, sources, started, finished, missing_decks
     lines.append("# Block benches at the crossings")
     lines.append("")
     lines.append(
-        "We ran each block's shortest bench, and the whole cell's sampling-loop bench (stb) in both "
-        "modes, once at the crossings below, outside CI, with `signoff sim` on "
-        f"{CONFIG}. Each figure is judged against the row the project already has for it "
-        f"({BLOCKS} for the leaves, {PROJECT} and its locked file for stb) or, for the bias block and "
+        "We ran each block's shortest bench, and two benches of the whole cell, the sampling-loop "
+        "bench (stb) in both modes and the 20 kS/s THD bench (thd20k), once at the crossings below, "
+        f"outside CI, with `signoff sim` on {CONFIG}. Each figure is judged against the row the "
+        f"project already has for it ({BLOCKS} for the leaves, {PROJECT} and its locked file for stb "
+        "and thd20k) or, for the bias block and "
         "the clock generator, against the block's budget. A run that did not simulate, or printed no "
         "figure, stands as failed with its reason.")
     unlike = sorted(set(layout_keys) & set(schematic))

@@ -72,8 +72,9 @@ Review of the plan
        6226a0f, scratch, outside CI, extracted leaves) gave no figure: the node guard voided it
        (inp 2.45 V above vdd, X- and G+ 63 and 37 mV below vss), and measure.settle on its record
        found no settling after the supply ramp (CM errors and held level not within limits).
-     - open: the CM errors exceed +-10 mV at ss and ff, and the pd entry's 2.5-8 mV dip of G
-       below vss voids every run through the node guard (pending)
+     - open: the CM errors exceed +-10 mV at ss and ff, and G, clamped to vss in power-down, goes
+       below vss at the pd entry, at the pd exit and late in power-down, so the node guard voids
+       every run; three attempts (design notes 44 and 49) left G 0.09-22 mV below vss (pending)
    * - F7 noise budget
      - 28 pA rms was given to noise alone, while SNDR includes distortion.
      - medium
@@ -257,8 +258,11 @@ with the specification only, before the leaves were drawn.
      - medium
      - Not fixed: three attempts on the ratios are recorded (design note 26); the vbias
        reference at ~1.16 Iu (design note 42) centred the error over the corners (G -12.9 to
-       +10.6 mV); a CMFB_G with DC gain is the listed next step.
-     - stb_cmfb operating points; startup's +-10 mV criterion.
+       +10.6 mV); a CMFB_G with DC gain is the listed next step. The case held at the sf crossing:
+       the static error (-10 mV there) grows with the signal as the sense pairs compress, G's CM
+       falls 37 mV at full scale and thd20k reads -40.6 dBc (design note 52).
+     - stb_cmfb operating points; startup's +-10 mV criterion; thd20k at the crossings
+       (``doc/crossings.md``).
      - open (pending)
    * - D5 core assembly not drawn or extracted
      - The coupling between leaves (clock lines onto G) is estimated, not extracted.

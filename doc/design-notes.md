@@ -326,6 +326,92 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     ss and 32.5 deg at tt (46.7 at ff), and droop read 10.4 nA. Not kept; the row stays pending
     with this analysis and note 33's three attempts.
 
+49. **G below vss around power-down, second and third attempts** (scratch transients of the startup
+    deck of the CI run of 24dd778, tt and ff, mode 0, cut at 1.6 ms, every loop node saved,
+    extracted leaves). With the pd clamps of note 44 (minimum NMOS, G to vss) the record shows
+    three places, not one:
+
+    | Where | tt, mode 0 | Cause |
+    |---|---|---|
+    | pd entry | G -5.0 mV for ~5 ns | G reaches vss ~7 ns after pd rises, while vbias still falls |
+    | in power-down | G +150 uV after 10 us, -20 nV after 0.18 ms | X and H decay (0.42 to 0.07 V) and pull G through CH |
+    | pd exit | G -2.5 and -3.1 mV for ~20 us | pd's fall couples onto G and vbn (-18 mV) while G is released at vss; it stays there until vbp and Gm1's tail return |
+
+    This kit's narrow and long lv NMOS conduct well below their nominal threshold: a 0.15u/20u diode
+    carries 0.42 nA at 0.1 V and 5.5 nA at 0.2 V, and a 3u/4u load 4.0 nA at VGS = 0 (DC sweeps at
+    tt, scratch). So Gm1's fixed loads alone take G to within 1 mV of vss in ~30 us once vbias is
+    at 0, whatever clamps it.
+    - Attempt 2: each clamp through an NMOS diode to vss (the minimum switch in series with a
+      0.15u/4u or 0.15u/20u diode, so that the clamp cannot hold G below the diode's level), and vbn
+      clamped to vss in power-down (a minimum NMOS on pd), by an edit of the extracted Gm1: G still
+      fell to ~0.5 mV within 30 us (the loads above), drifted to -0.19 mV by the end of power-down
+      (tt), and the exit edge took it to -6.1 mV (tt) and -5.6 to -6.1 mV (ff): with G no longer
+      held, pd's fall couples through Gm1's layout (the pd track beside vbn: 3.1 fF to vbn, 0.07 fF
+      to gn, extracted) and through the switch. Not kept.
+    - Attempt 3, as a bound rather than a circuit: the clamps' gates from a separate source that
+      rises over 2 us after pd and falls over 2 us 30 us after pd's fall, when the bias and Gm1's
+      tail are back (the best any delayed, slow clamp driver could do; tt). The exit fell to
+      -0.09 mV (pd's own edge through the layout while G is held) and the entry to -1.1 mV (vbn,
+      falling while CMFB_G's tails are off, couples through the moved loads in triode as G nears
+      vss).
+    With every current off in power-down, G rests within millivolts of vss, and each edge or decay
+    that reaches it there takes it below vss by nanovolts to millivolts; the guard (F1) is kept as
+    the bench defines it. Keeping G tens of millivolts above vss in power-down would need a bias
+    current there larger than the loads' leakage at VGS = 0 (about 4 nA a unit at tt), which a
+    power-down state does not have. The row stays pending. measure.settle on the six voided
+    records of that CI run (scratch) gives 220 us (tt, mode 0) and 120 us (tt, mode 1) against the
+    1000 us limit; at ss and ff the CM errors never settle within +-10 mV (note 42).
+50. **startup stopped on the supply ramp at ss mode 0** (CI runs; 'timestep too small' at iref at
+    3.9 us, vdd 0.42 V, as the bias block's ready logic and the clock generator's gates switched).
+    The ramp is now written as 40 straight pieces of 0.25 us, each corner a breakpoint where ngspice
+    shortens its step; the ramp itself is unchanged. The ss mode 0 run then reached 3.2 ms and was
+    voided at the pd entry like the others (G -8.3 mV; sign-off sim).
+51. **offset and stb: no operating point at seeds 15 and 28, and at fs mode 0** (note 45, crossings).
+    Every failing case starts from the bias blocks' ready timers at 0 V: the timer node rests at vdd
+    (a 0.6 nA PMOS source into 0.3 pF with only a reset switch's leakage against it), and from 0 the
+    solver had to flip the ready logic, which moves the whole cell between its power-down and
+    sampling states. Setting mismatch to zero in any one group of cells let seed 15 converge, so no
+    single device was the cause. A nodeset of both timers at vdd (offset: the IP's and the load's;
+    stb: the IP's bias block and the load's) gives the points: seed 15 0.0654 nA and seed 28
+    0.0308 nA (scratch); with the timer held at vdd (.ic) instead, 0.0646 and 0.0308 nA; from a
+    transient operating point at 1 ns steps, seed 15 0.0639 nA but with the timer still charging
+    (pdi high for the first ~150 us), not used. offset over the 30 seeds: -0.116 to +0.142 nA at
+    mean +- 3 sigma (sign-off sim, extracted leaves), limit +-1 nA. stb at fs, 1.2 V, 27 C, mode 0:
+    pm 52.3 deg, at full scale 51.9 deg (scratch run of the crossing's deck).
+
+52. **thd20k -40.6 dBc at sf (1.2 V, 27 C) against -55** (thd20k at the sf crossing, `make crossings`,
+    extracted leaves; hd3 -40.9 dBc, gain -0.997). A least-squares fit of the 64 held errors gives
+    2.79 nA of a slope x level^2 term and under 0.3 nA of anything else (0.29 nA at tt and ss, note
+    42). G's common mode falls with the signal at sf and rises at the locked corners (DC sweeps of
+    the cell in its sampling state, the model bench's cm_step deck at DC inputs, scratch):
+
+    | Corner | G CM less vref_g at 0 nA | at 40 nA a side | G DM at 40 nA a side |
+    |---|---|---|---|
+    | tt | +2.5 mV | +5.6 mV | 134 mV |
+    | ss | +9.2 mV | +18.4 mV | 111 mV |
+    | ff | -13.2 mV | +8.0 mV | 140 mV |
+    | sf | -10.1 mV | -37.5 mV | 213 mV |
+
+    Cause: CMFB_G senses each G against vref_g with a weak-inversion pair; at a DM of +-100 mV a
+    side the pairs are near their limits, so their gain to the common mode falls several times and
+    the static error (the fixed loads' share against Gm1's tail at the corner) grows with the
+    signal. At sf that error is negative, so G's CM falls; the sinh core, whose current follows
+    G's CM (k_cm 12.8 /V, model bench), then needs a larger DM, which compresses the pairs further.
+    At the locked corners G's CM rises with the signal instead, at ff although its static error is
+    -13 mV; these sweeps do not separate that term further. With 1 nA injected into each G (static error -5.5 mV) the fall at 40 nA halved
+    (-17.5 mV; scratch). The model bench at sf gives cm_quad -7.6 uV/nA^2 (tt +1.8), tau_cm 6.5 us
+    and a model THD of -48.3 dBc. Not mended: the fixes are a CMFB_G whose sensing stays linear to
+    +-150 mV a side, or one with DC gain, each a change of a drawn leaf and of the CM loop's
+    compensation; a larger CMFB_G current would cost the power row (247.8 of 250 nW). Listed.
+
+53. **thd20k at the other crossings** (`make crossings`, extracted leaves): met at fs (-57.5 dBc),
+    ff 1.08 V 70 C (-57.6), tt 1.08 V 70 C (-59.4), ff with wcs passives (-58.3) and ss with bcs
+    passives (-56.8); missed at ss 1.08 V 70 C (-54.7 dBc, hd3 -54.8) and at ff 1.32 V 0 C
+    (-51.6 dBc). At ff 1.32 V 0 C the fifth harmonic leads (-53.8 dBc, hd3 -56.1): the held errors
+    peak at +-0.65 nA near 60 % of the amplitude, and G's low side comes to 33 mV above vss on the
+    peaks, under the ~4 UT (94 mV at 0 C) that Gm1's loads need to stay saturated (the G room of
+    note 25, now cold). Listed with sf (note 52).
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
