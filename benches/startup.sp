@@ -11,16 +11,12 @@ Abbisa startup: both CM loops and the held level after a supply ramp, a power-do
 * with the supply. (With the load powered from t = 0, S3's leakage held the unpowered IP's X 0.48 mV
 * above its 0 V supply; with iref and the clock on, X and G sat 0.1 nV above it.)
 .param supply_ramp=1
+* 1 TOhm from every node to ground (at most 1.3 pA): without it ngspice stopped with 'timestep too
+* small' at iref while the bias block's ready logic switched, on the supply ramp at ss mode 0 and, in
+* another run, 0.2 ms after the pd exit at tt mode 0.
+.option rshunt=1e12
 * The IP's supply, ramped, feeds the IP and iref only; mode and pd on sources of their own.
-* The ramp is written as 40 straight pieces: ngspice shortens its step at each corner. As one
-* piece, ss mode 0 stopped at 3.9 us ('timestep too small' at iref) while the bias block's and
-* the clock generator's logic switched at 0.42 V.
-Vdd vdd 0 PWL(0 0 0.25u {vdd*0.025} 0.5u {vdd*0.05} 0.75u {vdd*0.075} 1u {vdd*0.1} 1.25u {vdd*0.125} 1.5u {vdd*0.15}
-+ 1.75u {vdd*0.175} 2u {vdd*0.2} 2.25u {vdd*0.225} 2.5u {vdd*0.25} 2.75u {vdd*0.275} 3u {vdd*0.3} 3.25u {vdd*0.325}
-+ 3.5u {vdd*0.35} 3.75u {vdd*0.375} 4u {vdd*0.4} 4.25u {vdd*0.425} 4.5u {vdd*0.45} 4.75u {vdd*0.475} 5u {vdd*0.5}
-+ 5.25u {vdd*0.525} 5.5u {vdd*0.55} 5.75u {vdd*0.575} 6u {vdd*0.6} 6.25u {vdd*0.625} 6.5u {vdd*0.65} 6.75u {vdd*0.675}
-+ 7u {vdd*0.7} 7.25u {vdd*0.725} 7.5u {vdd*0.75} 7.75u {vdd*0.775} 8u {vdd*0.8} 8.25u {vdd*0.825} 8.5u {vdd*0.85}
-+ 8.75u {vdd*0.875} 9u {vdd*0.9} 9.25u {vdd*0.925} 9.5u {vdd*0.95} 9.75u {vdd*0.975} 10u {vdd*1})
+Vdd vdd 0 PWL(0 0 10u {vdd})
 Vmode modep 0 PWL(0 0 10u {mode*vdd} 2.2m {mode*vdd} {2.2m+10n} {(1-mode)*vdd})
 Vpd pdp 0 PWL(0 0 1.0m 0 {1.0m+10n} {vdd} 1.2m {vdd} {1.2m+10n} 0)
 * Clock on its own source: 0-vdd, 5 ns edges, through 10 kOhm; high = sampling. It stays low until

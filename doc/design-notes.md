@@ -361,11 +361,15 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     power-down state does not have. The row stays pending. measure.settle on the six voided
     records of that CI run (scratch) gives 220 us (tt, mode 0) and 120 us (tt, mode 1) against the
     1000 us limit; at ss and ff the CM errors never settle within +-10 mV (note 42).
-50. **startup stopped on the supply ramp at ss mode 0** (CI runs; 'timestep too small' at iref at
-    3.9 us, vdd 0.42 V, as the bias block's ready logic and the clock generator's gates switched).
-    The ramp is now written as 40 straight pieces of 0.25 us, each corner a breakpoint where ngspice
-    shortens its step; the ramp itself is unchanged. The ss mode 0 run then reached 3.2 ms and was
-    voided at the pd entry like the others (G -8.3 mV; sign-off sim).
+50. **startup stopped by ngspice while the ready logic switched** ('timestep too small' at iref): on
+    the supply ramp at ss mode 0 (3.9 us, vdd 0.42 V; CI runs), and at tt mode 0 at 1.40 ms, as pdi
+    fell 0.2 ms after the pd exit, in the CI run of ddf851b, whose supply ramp was written as 40
+    straight pieces (which had carried ss mode 0 through its ramp). Both fall where the bias
+    block's ready chain switches slowly (a 0.6 nA timer into an inverter); the other runs pass the
+    same instants. The deck now has 1 TOhm from every node to
+    ground (at most 1.3 pA, as stb and offset) and its one-piece ramp again; with it both cases ran
+    to the end, each voided at the pd entry like the others (G -8.3 mV at ss, -5.0 mV at tt;
+    scratch runs of the CI decks).
 51. **offset and stb: no operating point at seeds 15 and 28, and at fs mode 0** (note 45, crossings).
     Every failing case starts from the bias blocks' ready timers at 0 V: the timer node rests at vdd
     (a 0.6 nA PMOS source into 0.3 pF with only a reset switch's leakage against it), and from 0 the
