@@ -78,7 +78,7 @@ def main():
         handles, labels = handles + more, labels + names
     ax.legend(handles, labels, fontsize=8, loc="upper left")
     ax.set_title("THD and SNDR against amplitude, 20 kS/s", fontsize=9)
-    finish(fig, textwrap.wrap(note, 120), a.out)
+    finish(fig, textwrap.wrap(note, 100), a.out)
 
 
 if __name__ == "__main__":

@@ -404,9 +404,19 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     At the locked corners G's CM rises with the signal instead, at ff although its static error is
     -13 mV; these sweeps do not separate that term further. With 1 nA injected into each G (static error -5.5 mV) the fall at 40 nA halved
     (-17.5 mV; scratch). The model bench at sf gives cm_quad -7.6 uV/nA^2 (tt +1.8), tau_cm 6.5 us
-    and a model THD of -48.3 dBc. Not mended: the fixes are a CMFB_G whose sensing stays linear to
-    +-150 mV a side, or one with DC gain, each a change of a drawn leaf and of the CM loop's
-    compensation; a larger CMFB_G current would cost the power row (247.8 of 250 nW). Listed.
+    and a model THD of -48.3 dBc.
+    - Attempt 1: move every corner's static error up by ~8 mV while G's level stays: the vbias
+      reference's feed XM29 1u/20u (fewer fixed-load nA) and the vref_g feed XM40 1u/16u (vref_g
+      ~7 mV lower). DC sweeps (scratch): G's level at zero input within 1.3 mV of before at tt,
+      ss, sf and ff; at sf the CM fall at 40 nA a side went from -27.5 to -3.5 mV and the DM from
+      213 to 170 mV. But the other corners' CM rise grew (tt +10.7 mV, ss +14.0 mV at 40 nA), and
+      with CMFB_G's lag that costs THD: thd20k -53.6 dBc at ss and -60.7 dBc at ff (sign-off sims,
+      extracted leaves; -55.4 and -63.0 before), power 247.4 nW; at tt and sf ngspice stopped
+      ('timestep too small' at iref) or wrote a record whose time did not increase. Not kept: a
+      shift common to all corners trades ss (+9 mV static error) against sf (-10 mV).
+    Not mended: the fixes are a CMFB_G whose sensing stays linear to +-150 mV a side, or one with
+    DC gain, each a change of a drawn leaf and of the CM loop's compensation; a larger CMFB_G
+    current would cost the power row (247.8 of 250 nW). Listed.
 
 53. **thd20k at the other crossings** (`make crossings`, extracted leaves): met at fs (-57.5 dBc),
     ff 1.08 V 70 C (-57.6), tt 1.08 V 70 C (-59.4), ff with wcs passives (-58.3) and ss with bcs
@@ -480,7 +490,7 @@ from block decks run by the model bench at each corner (`model/bench.py`).
     slope x level^2 term in the held errors). Fix: a common-mode term with its sensitivity
     (k_cm, from a Gm2 deck at shifted G CM), its rise with the signal (cm_quad) and CMFB_G's lag
     (tau_cm, from a CM step deck). Model less transistors: +1.10 dB at tt (model bench, sign-off
-    run on a fresh clone, extracted leaves); -2.03, -0.05, +1.10 and +1.44 dB at 10, 20, 40 and
+    run on a fresh clone, extracted leaves); -2.01, -0.04, +1.10 and +1.44 dB at 10, 20, 40 and
     60 nA (`doc/model_sweep.md`, make sweep).
 47. **SNDR 42.1-42.7 dB against the stretch row's 66 dB** (model bench at tt, ss, ff; noise a
     .noise estimate of the sampling state with kT/CH). The spectrum of Vgp - Vgn is about
