@@ -196,7 +196,12 @@ specification only, before the design work; the plan was revised on these findin
        delay. The Schmitt trigger first drawn on the timer was bistable in the operating point and
        stopped it at several corners, so a plain inverter with a long PMOS stands there; the
        clock stays stopped by pdi until the timer has crossed, so feedthrough cannot start it early.
-     - startup at every corner, both modes (sign-off run).
+       The slow timer also troubled the simulator: ngspice stopped where the ready logic switched
+       until startup got 1 TOhm node shunts (design note 50), and two offset samples and stb at
+       the fs crossing found no operating point until both timers were preset at vdd by a
+       nodeset (design note 51).
+     - startup at every corner, both modes; offset over its 30 samples (CI run on a fresh clone
+       of 67f80b1); stb at the crossings (``doc/crossings.md``).
      - see startup
    * - C7 the core assembly is not drawn
      - The clock lines' coupling onto G is never extracted.

@@ -459,6 +459,10 @@ same netlist (scratch runs of the bench's record deck, extracted leaves):
 | 50 ns | -64.098 | -64.161 | 175 s, beside the 100 ns run |
 | 100 ns | -64.087 | -64.149 | 130 s, beside the 50 ns run |
 
+The CI run on a fresh clone took 24 min 11 s on ddf851b (one startup run stopped early, note 50)
+and 23 min 29 s on 67f80b1, where every offset sample and every startup run went to its end
+(notes 50 and 51); the longest runs are still thd20k's (README).
+
 ## Layout
 
 34. **Gm2: LVS found vs shorted to mode.** The mode switch XM18 was drawn gate down, and its drain
