@@ -16,7 +16,7 @@ Vclks clks 0 PULSE({vdd} 0 {tper/2} 5n 5n {tper/2-10n} {tper})
 Rclk clks clk 10k
 .nodeset v(xip.phi1)={vdd} v(xip.phi1e)={vdd} v(xip.phi2)=0
 * Both ready timers start near vdd, where they rest: from 0 the solver had to flip the bias
-* block's ready logic, and two samples (seeds 15 and 28) found no operating point.
+* blocks' ready logic, and two samples (seeds 15 and 28) found no operating point.
 .nodeset v(xip.xbias.tm)={vdd} v(xbiasl.tm)={vdd}
 .include spice/abbisa.spice
 Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa

@@ -369,7 +369,7 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     same instants. The deck now has 1 TOhm from every node to
     ground (at most 1.3 pA, as stb and offset) and its one-piece ramp again; with it both cases ran
     to the end, each voided at the pd entry like the others (G -8.3 mV at ss, -5.0 mV at tt;
-    scratch runs of the CI decks).
+    scratch runs of the CI decks, extracted leaves).
 51. **offset and stb: no operating point at seeds 15 and 28, and at fs mode 0** (note 45, crossings).
     Every failing case starts from the bias blocks' ready timers at 0 V: the timer node rests at vdd
     (a 0.6 nA PMOS source into 0.3 pF with only a reset switch's leakage against it), and from 0 the
@@ -377,17 +377,17 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     sampling states. Setting mismatch to zero in any one group of cells let seed 15 converge, so no
     single device was the cause. A nodeset of both timers at vdd (offset: the IP's and the load's;
     stb: the IP's bias block and the load's) gives the points: seed 15 0.0654 nA and seed 28
-    0.0308 nA (scratch); with the timer held at vdd (.ic) instead, 0.0646 and 0.0308 nA; from a
+    0.0308 nA (scratch, extracted leaves); with the timer held at vdd (.ic) instead, 0.0646 and 0.0308 nA; from a
     transient operating point at 1 ns steps, seed 15 0.0639 nA but with the timer still charging
     (pdi high for the first ~150 us), not used. offset over the 30 seeds: -0.116 to +0.142 nA at
     mean +- 3 sigma (sign-off sim, extracted leaves), limit +-1 nA. stb at fs, 1.2 V, 27 C, mode 0:
-    pm 52.3 deg, at full scale 51.9 deg (scratch run of the crossing's deck).
+    pm 52.3 deg, at full scale 51.9 deg (scratch run of the crossing's deck, extracted leaves).
 
 52. **thd20k -40.6 dBc at sf (1.2 V, 27 C) against -55** (thd20k at the sf crossing, `make crossings`,
     extracted leaves; hd3 -40.9 dBc, gain -0.997). A least-squares fit of the 64 held errors gives
     2.79 nA of a slope x level^2 term and under 0.3 nA of anything else (0.29 nA at tt and ss, note
     42). G's common mode falls with the signal at sf and rises at the locked corners (DC sweeps of
-    the cell in its sampling state, the model bench's cm_step deck at DC inputs, scratch):
+    the cell in its sampling state, the model bench's cm_step deck at DC inputs, scratch, extracted leaves):
 
     | Corner | G CM less vref_g at 0 nA | at 40 nA a side | G DM at 40 nA a side |
     |---|---|---|---|
@@ -407,7 +407,7 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     and a model THD of -48.3 dBc.
     - Attempt 1: move every corner's static error up by ~8 mV while G's level stays: the vbias
       reference's feed XM29 1u/20u (fewer fixed-load nA) and the vref_g feed XM40 1u/16u (vref_g
-      ~7 mV lower). DC sweeps (scratch): G's level at zero input within 1.3 mV of before at tt,
+      ~7 mV lower). DC sweeps (scratch, extracted leaves): G's level at zero input within 1.3 mV of before at tt,
       ss, sf and ff; at sf the CM fall at 40 nA a side went from -27.5 to -3.5 mV and the DM from
       213 to 170 mV. But the other corners' CM rise grew (tt +10.7 mV, ss +14.0 mV at 40 nA), and
       with CMFB_G's lag that costs THD: thd20k -53.6 dBc at ss and -60.7 dBc at ff (sign-off sims,
