@@ -22,13 +22,14 @@ Rclk clks clk 10k
 Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
 Iinp 0 sp 40n
 Iinn 0 sn -40n
-.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn)
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v.xref.vpin#branch
 + vamp#branch vamn#branch vinp#branch vinn#branch
 .tran 20n {4.5*tper+42u}
 .control
 set num_threads=1
 run
 .include benches/guard.inc
+.include benches/iref_pin.inc
 let vclk = v(clk)
 let iod = vamp#branch - vamn#branch
 let iin = vinp#branch - vinn#branch

@@ -38,13 +38,14 @@ Iinn 0 sn PWL(
 + {14.75*tper+5n} 20n {15.75*tper} 20n {15.75*tper+5n} -5n {16.75*tper} -5n
 + {16.75*tper+5n} 5n {17.75*tper} 5n {17.75*tper+5n} 0n {18.75*tper} 0n
 + {18.75*tper+5n} -30n)
-.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn)
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v.xref.vpin#branch
 + vamp#branch vamn#branch vinp#branch vinn#branch
 .tran 20n {20*tper+1u}
 .control
 set num_threads=1
 run
 .include benches/guard.inc
+.include benches/iref_pin.inc
 * The full-scale step (second design review): how close X comes to a rail, in either phase
 * (the load is a copy of the cell sampling, so the held step into it is the same case).
 let xdm = v(xip.xcore.xp) - v(xip.xcore.xn)

@@ -22,7 +22,7 @@ Rclk clks clk 10k
 Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
 Iinp 0 sp 0
 Iinn 0 sn 0
-.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vamp#branch vamn#branch
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vamp#branch vamn#branch v.xref.vpin#branch
 * Step capped at 200 ns: at tt (two seeds) ioff_na matched the 20 ns run within 6e-5 nA, in 52 s
 * instead of 130 s.
 .tran 20n {8*tper+1u} 0 200n
@@ -30,6 +30,7 @@ Iinn 0 sn 0
 set num_threads=1
 run
 .include benches/guard.inc
+.include benches/iref_pin.inc
 let iod = vamp#branch - vamn#branch
 meas tran o_h5 avg iod from=245u to=250u
 meas tran o_h6 avg iod from=295u to=300u

@@ -18,7 +18,7 @@ Rclk clks clk 10k
 Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
 Iinp 0 sp SIN(0 {amp} {fin})
 Iinn 0 sn SIN(0 {-amp} {fin})
-.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vdd#branch
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) vdd#branch v.xref.vpin#branch
 * Step capped at 200 ns: at tt power_nw matched the 20 ns run within 0.01 nW, in 244 s instead
 * of 659 s.
 .tran 20n {42*tper} 0 200n
@@ -26,6 +26,7 @@ Iinn 0 sn SIN(0 {-amp} {fin})
 set num_threads=1
 run
 .include benches/guard.inc
+.include benches/iref_pin.inc
 meas tran p_idd avg vdd#branch from=500u to=2.1m
 meas tran p_vdd avg v(vdd) from=500u to=2.1m
 let power_nw = -p_vdd*p_idd*1e9

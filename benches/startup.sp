@@ -30,7 +30,7 @@ Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
 * vdd during the ramp, and the node guard voided the run.)
 Iinp 0 sp PWL(0 0 100u 0 110u 20n)
 Iinn 0 sn PWL(0 0 100u 0 110u -20n)
-.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn)
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v.xref.vpin#branch
 + v(xip.vref_g) v(xip.vref_x) vamp#branch vamn#branch vinp#branch vinn#branch
 * Step capped at 200 ns: at tt the record matched the 50 ns run within 0.001 nA and 2 uV (CM),
 * in 397 s instead of 644 s.
@@ -39,6 +39,7 @@ Iinn 0 sn PWL(0 0 100u 0 110u -20n)
 set num_threads=1
 run
 .include benches/guard.inc
+.include benches/iref_pin.inc
 let vclk = v(clk)
 let iod = vamp#branch - vamn#branch
 let iin = vinp#branch - vinn#branch

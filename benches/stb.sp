@@ -109,5 +109,11 @@ echo "pm_fs_deg = $&pm_fs_deg"
 let pm_pos = pm_list[1]
 let pm_neg = pm_list[2]
 echo "margins at +full scale $&pm_pos deg, at -full scale $&pm_neg deg"
+* reference pin's current at zero input
+alterparam idc_fs = 0
+reset
+op
+let iref_pin_na = 1e9*v.xref.vpin#branch
+echo "iref_pin_na = $&iref_pin_na"
 .endc
 .end

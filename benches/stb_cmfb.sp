@@ -150,5 +150,7 @@ op
 let e_g = 1000*((v(gp) + v(gn))/2 - v(vref_g))
 let e_x = 1000*((v(xcore.xp) + v(xcore.xn))/2 - v(vref_x))
 echo "operating point, sampling: G CM less vref_g $&e_g mV, X CM less vref_x $&e_x mV"
+let iref_pin_na = 1e9*v.xref.vpin#branch
+echo "iref_pin_na = $&iref_pin_na"
 .endc
 .end

@@ -2,7 +2,7 @@ Abbisa supply: the IP's own supply current and power at zero input, in both mode
 * Hand-written bench for the datasheet (no row of the specification). Clock at 20 kS/s in mode 0 and
 * 200 kS/s in mode 1, or stopped high (clock = 0); zero input through the sources' real impedances; the
 * load as every bench has it. The IP's vdd source feeds only the IP and iref, so idd_na counts the 5 nA
-* reference too (iref_na). idd_na and power_nw are means over clock periods 3 to 6, after two that
+* reference too (iref_pin_na). idd_na and power_nw are means over clock periods 3 to 6, after two that
 * settle: from the operating point the current settles in the first period (at tt the means of
 * periods 2 to 10 lay within 0.01% of each other in both modes).
 .param mode=0 pd=0 clock=1
@@ -26,7 +26,7 @@ Xip vdd 0 inp inn outp outn clk iref modep pdp abbisa
 Iinp 0 sp 0
 Iinn 0 sn 0
 
-.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v(iref) v(period)
+.save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v(period) v.xref.vpin#branch
 + vdd#branch
 * Step capped at 200 ns, as in the power bench.
 .tran 20n {6*tper} 0 200n
@@ -34,19 +34,16 @@ Iinn 0 sn 0
 set num_threads=1
 run
 .include benches/guard.inc
+.include benches/iref_pin.inc
 
 let s_tper = v(period)[0]
 let s_t1 = 2*s_tper
 let s_t2 = 6*s_tper
 meas tran s_idd avg vdd#branch from=$&s_t1 to=$&s_t2
 meas tran s_vdd avg v(vdd) from=$&s_t1 to=$&s_t2
-meas tran s_vref avg v(iref) from=$&s_t1 to=$&s_t2
 let idd_na = -s_idd*1e9
 let power_nw = s_vdd*idd_na
-* 1 V across the reference's 1 GOhm is 1 nA
-let iref_na = 5 + (s_vdd - s_vref)
 echo "idd_na = $&idd_na"
 echo "power_nw = $&power_nw"
-echo "iref_na = $&iref_na"
 .endc
 .end

@@ -50,7 +50,7 @@ def parse(output):
             figure = FIGURE.match(item.strip())
             if figure:
                 figures[figure.group(1)] = float(figure.group(2))
-        if "idd_na" in figures and "power_nw" in figures and "iref_na" in figures:
+        if "idd_na" in figures and "power_nw" in figures and "iref_pin_na" in figures:
             results[key] = figures
         else:
             results[key] = match.group(3).split("; see ")[0]
@@ -128,11 +128,11 @@ def main():
                 state = words if pd or not clock else f"{words} at {RATE[mode]}"
                 note = "" if isinstance(result, dict) else f"no figure: {result}"
                 lines.append(f"| {CORNER_WORDS[corner]} | {mode} | {state} | {cell(result, 'idd_na')} | "
-                             f"{cell(result, 'power_nw')} | {cell(result, 'iref_na')} | {note} |")
+                             f"{cell(result, 'power_nw')} | {cell(result, 'iref_pin_na')} | {note} |")
     lines += [
         "",
-        "The iref column is the 5 nA source and the current in its 1 GOhm, which depends on the pin's "
-        "level. In power-down the bias block takes iref to vss through its clamp, so the reference still "
+        "The iref column is the current into the pin, from the bench's 5.0 nA source with its 1 TOhm "
+        "|| 50 fF output impedance. In power-down the bias block takes iref to vss through its clamp, so the reference still "
         "flows unless the application turns it off.",
         "",
     ]

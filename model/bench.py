@@ -242,11 +242,12 @@ def block_parameters(base, header, netlist, temp_c):
     """Run the block decks one after another; returns the parameters and their figures."""
     blocks = {}
 
-    folder, _ = finish(start("gm2_dc", deck_text(ROOT / "benches/model/gm2_dc.sp", header,
-                                                 netlist), base))
+    folder, text = finish(start("gm2_dc", deck_text(ROOT / "benches/model/gm2_dc.sp", header,
+                                                    netlist), base))
     vgd, ixp, ixn = table("gm2_dc", folder / "gm2_dc.dat", ["vgd", "ixp", "ixn"])
     i0, n, fit_rms = fit_sinh(vgd, ixp, ixn, temp_c)
-    blocks.update(i0_na=i0 * 1e9, n=n, iq_na=2 * i0 * 1e9, fit_rms_mv=fit_rms * 1e3)
+    blocks.update(iref_pin_na=echoed("gm2_dc", text, "iref_pin_na"), i0_na=i0 * 1e9, n=n,
+                  iq_na=2 * i0 * 1e9, fit_rms_mv=fit_rms * 1e3)
     shifted = table("gm2_dc", folder / "gm2_cm.dat", ["vgd", "ixp", "ixn"])
     k_cm = fit_common_mode_gain(vgd, ixp, ixn, *shifted)
     blocks.update(k_cm_per_v=k_cm)

@@ -1,6 +1,6 @@
 * abbisa_bias block bench: output levels, unit currents, Rz, supply current; then the same in pd = 1
 * The corner header supplies the models, .temp, .param vdd and the cell abbisa_bias.
-* iref: 5 nA hung from the block's own vdd source into the pin, 1 GOhm || 50 fF to vss.
+* iref: 5.0 nA into the pin from the block's own vdd source (benches/iref.inc).
 * Each output is loaded by what it drives: a unit PMOS source on vbp (drain at vdd/2); a unit
 * NMOS sink on vbias and a Gm2 core device (w=0.15u l=8u, as in abbisa_gm2) on vref_g, both with
 * the drain at the X level (vref_x), where Gm2 uses them; two Rz devices (w=2u l=4u, bulk vss)
@@ -14,9 +14,8 @@
 
 * supply of the block and of iref
 Vdd vdd 0 {vdd}
-Iref vdd iref 5n
-Rref iref 0 1G
-Cref iref 0 50f
+.include benches/iref.inc
+Xref vdd iref iref_source
 * logic pins from their own sources, 10 kOhm
 Vmode modes 0 {mode*vdd}
 Rmode modes mode 10k
@@ -62,6 +61,8 @@ Viq2 dq2 0 0
 .control
 set num_threads=1
 op
+let iref_pin_na = 1e9*mean(v.xref.vpin#branch)
+echo "iref_pin_na = $&iref_pin_na"
 let vbp_v = v(vbp)
 let vbias_v = v(vbias)
 let vref_g_v = v(vref_g)
@@ -71,7 +72,7 @@ let iu_p_na = i(Vip)*1e9
 let iu_n_na = i(Vin)*1e9
 let iq_core_na = i(Vig)*1e9
 let rz_mohm = 10e-3/i(Via)/1e6
-let ibias_na = -i(Vdd)*1e9 - 5
+let ibias_na = -i(Vdd)*1e9 - 1e9*v.xref.vpin#branch
 let gm1_us = (i(Viq1)-i(Viq2))/2e-3*1e6
 let rz_gm1 = rz_mohm*gm1_us
 echo "vbp_v = $&vbp_v"
@@ -99,7 +100,7 @@ let pd_vbr_v = v(vbr)
 let pd_iu_p_na = i(Vip)*1e9
 let pd_iu_n_na = i(Vin)*1e9
 let pd_iq_core_na = i(Vig)*1e9
-let pd_ibias_na = -i(Vdd)*1e9 - 5
+let pd_ibias_na = -i(Vdd)*1e9 - 1e9*v.xref.vpin#branch
 echo "pd_vbp_v = $&pd_vbp_v"
 echo "pd_vbias_v = $&pd_vbias_v"
 echo "pd_vref_g_v = $&pd_vref_g_v"

@@ -4,7 +4,7 @@
 * sources fed through 0 V ammeters, so the loads carry a fixed current and only the pair moves
 * the currents. gm_us is the change of the current out of gp per volt of change at hp, with hn
 * moving the other way (the half-circuit's gm), from dm = +1 mV to dm = -1 mV.
-* Bias from the cell's own abbisa_bias (iref 5 nA, 1 GOhm || 50 fF); vbn from CMFB_G's diode stack (four 1u/4u NMOS in series) at 2.5 nA; pd at 0
+* Bias from the cell's own abbisa_bias (iref 5.0 nA into the pin, benches/iref.inc); vbn from CMFB_G's diode stack (four 1u/4u NMOS in series) at 2.5 nA; pd at 0
 * through 10 kOhm. The bias has its own supply: Vdd feeds only Gm1, so tail_na is the vdd current.
 .param xlev=0.37
 .param glev=0.3
@@ -25,9 +25,8 @@ Vign gn gns 0
 
 * bias, on its own supply
 Vdb vdb 0 {vdd}
-Iref vdb iref 5n
-Rref iref 0 1G
-Cref iref 0 50f
+.include benches/iref.inc
+Xref vdb iref iref_source
 Xbias vdb 0 iref 0 0 vbp vbias vbr vref_g vref_x pdi abbisa_bias
 XS1 vbn vbn s1 0 sg13_lv_nmos w=1u l=4u ng=1
 XS2 s1 vbn s2 0 sg13_lv_nmos w=1u l=4u ng=1
@@ -42,6 +41,8 @@ Xdut vdd 0 hp hn gp gn vbp vbias vbn pd abbisa_gm1
 .control
 set num_threads=1
 op
+let iref_pin_na = 1e9*mean(v.xref.vpin#branch)
+echo "iref_pin_na = $&iref_pin_na"
 let tail_na = -i(Vdd)*1e9
 echo "tail_na = $&tail_na"
 alterparam dm=1m

@@ -1,5 +1,5 @@
 Abbisa Gm2 block bench: quiescent current and full-scale drive of the sinh core, mode 0
-* G common mode from the cell's own abbisa_bias (vref_g, iref 5 nA, 1 GOhm || 50 fF), X held at
+* G common mode from the cell's own abbisa_bias (vref_g, iref 5.0 nA into the pin, benches/iref.inc), X held at
 * vref_x, vbias from the same bias. iq_na = 2*I0, with I0 the current of one core device at zero
 * G DM: with the CM pair off (vbx at vdd) the cell's vdd current is the four mirror devices', 4*I0.
 * fs_gdm_mv is the G DM (Vgp - Vgn) at which X+ takes +40 nA, full scale, and g_low_mv the lower
@@ -11,9 +11,8 @@ Vss vss 0 0
 Vdb vdb 0 {vdd}
 
 * bias
-Iref vdb iref 5n
-Rref vdb iref 1G
-Cref vdb iref 50f
+.include benches/iref.inc
+Xref vdb iref iref_source
 Xbias vdb 0 iref 0 0 vbp vbias vbr vref_g vref_x pdi abbisa_bias
 
 * G: vref_g +- gdm/2
@@ -33,6 +32,8 @@ Xdut vdd vss gp gn xp xn vbx vbias abbisa_gm2
 .control
 set num_threads=1
 op
+let iref_pin_na = 1e9*mean(v.xref.vpin#branch)
+echo "iref_pin_na = $&iref_pin_na"
 let iq_na = -i(Vdd)/2*1e9
 echo "iq_na = $&iq_na"
 

@@ -5,9 +5,8 @@ Abbisa model: hold capacitance CH of each side, from H to G through Rz, switches
 
 * bias
 Vdd vdd 0 {vdd}
-Iref vdd iref 5n
-Rref vdd iref 1G
-Cref vdd iref 50f
+.include benches/iref.inc
+Xref vdd iref iref_source
 Xbias vdd 0 iref 0 0 vbp vbias vbr vref_g vref_x pdi abbisa_bias
 
 * clocks off, through 10 kOhm
@@ -38,6 +37,8 @@ Xdut 0 inp inn xp xn hp hn gp gn outp outn phi1 phi1e phi2 vbr pd abbisa_swcap
 .control
 set num_threads=1
 ac lin 1 1k 1k
+let iref_pin_na = 1e9*mean(v.xref.vpin#branch)
+echo "iref_pin_na = $&iref_pin_na"
 let ch_p_ff = imag(i(Vigp))/(2*pi*1k)*1e15
 let ch_n_ff = imag(i(Vign))/(2*pi*1k)*1e15
 let vbr_v = real(v(vbr))

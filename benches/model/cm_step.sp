@@ -23,10 +23,11 @@ Xcore vdd 0 inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
 + gp gn gp gn vbn vbn vbx vbx pdp pdp abbisa_core
 Iinp 0 sp PWL(0 36n 2u 36n 2.1u 44n)
 Iinn 0 sn PWL(0 -36n 2u -36n 2.1u -44n)
-.save v(gp) v(gn)
+.save v(gp) v(gn) v.xref.vpin#branch
 .control
 set num_threads=1
 tran 10n 40u
+.include benches/iref_pin.inc
 let gcm = (v(gp) + v(gn))/2
 let gdm = v(gp) - v(gn)
 set wr_singlescale

@@ -8,9 +8,8 @@ Vdd vdd 0 {vdd}
 
 * bias, on its own supply
 Vdb vdb 0 {vdd}
-Iref vdb iref 5n
-Rref iref 0 1G
-Cref iref 0 50f
+.include benches/iref.inc
+Xref vdb iref iref_source
 Xbias vdb 0 iref 0 0 vbp vbias vbr vref_g vref_x pdi abbisa_bias
 XS1 vbn vbn s1 0 sg13_lv_nmos w=1u l=4u ng=1
 XS2 s1 vbn s2 0 sg13_lv_nmos w=1u l=4u ng=1
@@ -36,6 +35,8 @@ Xdut vdd 0 hp hn gp gn vbp vbias vbn pd abbisa_gm1
 .control
 set num_threads=1
 dc Vhdm -5m 5m 0.1m
+let iref_pin_na = 1e9*mean(v.xref.vpin#branch)
+echo "iref_pin_na = $&iref_pin_na"
 let vhd = v(hdm)
 let igp = i(Vigp)
 let ign = i(Vign)

@@ -9,9 +9,8 @@ Vss vss 0 0
 Vdb vdb 0 {vdd}
 
 * bias
-Iref vdb iref 5n
-Rref vdb iref 1G
-Cref vdb iref 50f
+.include benches/iref.inc
+Xref vdb iref iref_source
 Xbias vdb 0 iref 0 0 vbp vbias vbr vref_g vref_x pdi abbisa_bias
 
 * G: vref_g + vgcm +- vgd/2
@@ -32,6 +31,8 @@ Xdut vdd vss gp gn xp xn vbx vbias abbisa_gm2
 .control
 set num_threads=1
 dc Vgdm -0.4 0.4 2m
+let iref_pin_na = 1e9*mean(v.xref.vpin#branch)
+echo "iref_pin_na = $&iref_pin_na"
 let vgd = v(gdm)
 let ixp = i(Exp)
 let ixn = i(Exn)

@@ -32,6 +32,8 @@ let gdm_op_mv = (v(gp) - v(gn))*1e3
 let xdm_op_mv = (v(xcore.xp) - v(xcore.xn))*1e3
 echo "gdm_op_mv = $&gdm_op_mv"
 echo "xdm_op_mv = $&xdm_op_mv"
+let iref_pin_na = 1e9*v.xref.vpin#branch
+echo "iref_pin_na = $&iref_pin_na"
 noise v(gp,gn) Iinp dec 20 1 1g
 setplot noise1
 set wr_singlescale
