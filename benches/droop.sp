@@ -1,7 +1,11 @@
-Abbisa droop: held-current droop over 25 us after a full-scale sample, clock held low 40 us
-* Hand-written bench; the row runs at ff (1.32 V, 70 C). +40 nA / -40 nA per side is sampled for
-* four periods; the fifth sampling phase ends at 4.5*tper and the clock then stays low for 40 us.
-* Record droop.dat (with G+ and G-); measure.droop prints droop_na = abs(Iod(t_h + 26 us) - Iod(t_h + 1 us)).
+Abbisa droop: held-current droop over 25 us after a full-scale sample, clock held low 50 us
+* Hand-written bench; droop_na is judged at ff (1.32 V, 70 C), settle_us at every corner. +40 nA / -40 nA
+* per side is sampled for four periods; the fifth sampling phase ends at t_h = 4.5*tper and the clock
+* then stays low for 50 us. Record droop.dat (with G+ and G-); measure.droop fits a line to Iod over the
+* last 20 us, finds t_s, after which Iod stays within 0.04 nA of that line, and prints
+* droop_na = abs(Iod(t_s + 25 us) - Iod(t_s)) and settle_us = t_s - t_h. The load (a second cell taking
+* the full-scale step) settles in the first microseconds, so 50 us leaves 25 us for the reading and
+* 20 us for the fit with t_s up to 5 us.
 .param fs=20e3 mode=0
 .include benches/fixture.inc
 * The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
@@ -24,7 +28,7 @@ Iinp 0 sp 40n
 Iinn 0 sn -40n
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v.xref.vpin#branch
 + vamp#branch vamn#branch vinp#branch vinn#branch
-.tran 20n {4.5*tper+42u}
+.tran 20n {4.5*tper+50u}
 .control
 set num_threads=1
 run

@@ -1,4 +1,4 @@
-"""Hold-phase plot (design review F2): G+, G- and the held Iod through the droop bench's 40 us hold.
+"""Hold-phase plot (design review F2): G+, G- and the held Iod through the droop bench's 50 us hold.
 
     python3 doc/plot_hold.py [build/signoff/abbisa/spec/droop/ff/droop.dat] --note "which run"
 

@@ -6,8 +6,8 @@ of these modules on it:
     python3 -m measure.thd   --record F --fs 20000 --settle 10 --samples 64 --cycles 5 --amp 40e-9
     python3 -m measure.func  --record F --fs 20000 --settle 2 --levels 40,-40,20,-20,5,-5,0,30 \
                              --repeat 2 --fullscale 80e-9
-    python3 -m measure.droop --record F --fs 20000 --t1 1e-6 --t2 26e-6 --window 0.2e-6 \
-                             --fullscale 80e-9
+    python3 -m measure.droop --record F --fs 20000 --span 25e-6 --fit 20e-6 --tol 0.04e-9 \
+                             --window 0.2e-6 --fullscale 80e-9
 
 A relative record path is taken in $SIGNOFF_DIR when that is set, else in the current
 folder. A figure is printed as `name = value`; every failure prints a line starting

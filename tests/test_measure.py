@@ -3,9 +3,9 @@
 The inputs are synthetic records written by tests/cases/make_cases.py, with answers
 known from how they are built: a planted HD3 of -60 dBc and one twice as large,
 swapped differential inputs, a truncated run, a wrong clock grid, known func errors,
-unequal func errors in both orders, a planted linear droop, and garbled files. The
-modules are run through their command line as the benches call them, and through
-their functions where a case is easier built in memory.
+unequal func errors in both orders, planted droops after a settling ring, and
+garbled files. The modules are run through their command line as the benches call
+them, and through their functions where a case is easier built in memory.
 """
 import importlib.util
 import math
@@ -34,8 +34,8 @@ THD_ARGS = ["--fs", "20000", "--settle", "10", "--samples", "64", "--cycles", "5
             "--amp", "40e-9"]
 FUNC_ARGS = ["--fs", "20000", "--settle", "2", "--levels", "40,-40,20,-20,5,-5,0,30",
              "--repeat", "2", "--fullscale", "80e-9"]
-DROOP_ARGS = ["--fs", "20000", "--t1", "1e-6", "--t2", "26e-6", "--window", "0.2e-6",
-              "--fullscale", "80e-9"]
+DROOP_ARGS = ["--fs", "20000", "--span", "25e-6", "--fit", "20e-6", "--tol", "0.04e-9",
+              "--window", "0.2e-6", "--fullscale", "80e-9"]
 ARGS = {"thd": THD_ARGS, "func": FUNC_ARGS, "droop": DROOP_ARGS}
 
 
@@ -268,19 +268,55 @@ def test_func_levels_starting_negative():
 
 # droop ----------------------------------------------------------------------------
 
-def test_droop_planted_linear_reads_0_30():
-    f = figures(cli("droop", CASES / "droop_linear.txt"))
-    assert set(f) == {"droop_na"}
-    assert f["droop_na"] == pytest.approx(0.30, rel=0.01)
+def droop(rows):
+    return measure_droop(record(rows), 20000, 25e-6, 20e-6, 0.04e-9, 0.2e-6, 80e-9)
+
+
+def test_droop_planted_slope_after_a_ring():
+    """The reading at t_s carries the ring's residue there, at most the 0.04 nA band."""
+    proc = cli("droop", CASES / "droop_slope.txt")
+    f = figures(proc)
+    assert set(f) == {"droop_na", "settle_us"}
+    assert f["droop_na"] == pytest.approx(0.10, abs=0.04)
+    assert f["settle_us"] == pytest.approx(mc.RING_SETTLE * 1e6, abs=0.1)
+    assert "slope +0.1000 nA per 25 us" in proc.stdout
+
+
+def test_droop_ring_and_0_6_na_fails_the_row():
+    """Ringing plus 0.6 nA over 25 us reads about 0.6 nA, above the row's 0.4 nA."""
+    f = figures(cli("droop", CASES / "droop_fast.txt"))
+    assert f["droop_na"] > 0.4
+    assert f["droop_na"] == pytest.approx(0.60, abs=0.04)
+    assert f["settle_us"] == pytest.approx(mc.RING_SETTLE * 1e6, abs=0.1)
+
+
+def test_droop_twice_the_slope_reads_twice_the_drift():
+    one = droop(mc.droop_rows(drift_na=0.1))
+    two = droop(mc.droop_rows(drift_na=0.2))
+    assert two["droop_na"] - one["droop_na"] == pytest.approx(0.10, abs=0.002)
+    assert two["slope"] == pytest.approx(2 * one["slope"], rel=0.01)
 
 
 def test_droop_of_either_sign_reads_its_magnitude():
-    r = measure_droop(record(mc.droop_rows(drift_na=-0.3)), 20000, 1e-6, 26e-6,
-                      0.2e-6, 80e-9)
-    assert r["droop_na"] == pytest.approx(0.30, rel=0.01)
-    r = measure_droop(record(mc.droop_rows(drift_na=0.6)), 20000, 1e-6, 26e-6,
-                      0.2e-6, 80e-9)
-    assert r["droop_na"] == pytest.approx(0.60, rel=0.01)
+    base = droop(mc.droop_rows())
+    swapped = droop(mc.droop_rows(sign=-1.0, drift_na=-0.1, ring_na=-mc.RING_NA))
+    assert swapped["held1"] == pytest.approx(-base["held1"], rel=1e-6)
+    assert swapped["droop_na"] == pytest.approx(base["droop_na"], rel=1e-4)
+    assert swapped["settle_us"] == pytest.approx(base["settle_us"], abs=1e-3)
+
+
+def test_droop_settling_time_follows_the_decay():
+    slow = droop(mc.droop_rows(ring_tau=2 * mc.RING_TAU))
+    assert slow["settle_us"] == pytest.approx(2 * mc.RING_SETTLE * 1e6, abs=0.3)
+
+
+def test_droop_that_never_settles_fails():
+    fails(cli("droop", CASES / "droop_unsettled.txt"), "never settles")
+
+
+def test_droop_settling_only_inside_the_fit_window_fails():
+    with pytest.raises(MeasureError, match="never settles"):
+        droop(mc.droop_rows(ring_tau=5e-6))
 
 
 def test_droop_record_ending_early_fails():
@@ -294,13 +330,13 @@ def test_droop_dead_hold_fails():
 def test_droop_clock_rising_inside_the_hold_fails():
     rows = mc.droop_rows()
     t_h = 4.5 / 20000
-    rows[rows[:, 0] > t_h + 20e-6, 1] = mc.VDD
-    with pytest.raises(MeasureError, match="hold too short"):
-        measure_droop(record(rows), 20000, 1e-6, 26e-6, 0.2e-6, 80e-9)
+    rows[rows[:, 0] > t_h + 40e-6, 1] = mc.VDD
+    with pytest.raises(MeasureError, match="clock edge inside the hold"):
+        droop(rows)
 
 
 def test_droop_wrong_clock_grid_fails():
-    fails(cli("droop", CASES / "droop_linear.txt", args=["--fs", "21000"] + DROOP_ARGS[2:]),
+    fails(cli("droop", CASES / "droop_slope.txt", args=["--fs", "21000"] + DROOP_ARGS[2:]),
           "clock grid")
 
 
@@ -334,19 +370,20 @@ def test_relative_record_is_taken_in_signoff_dir(tmp_path):
 
 def test_bad_arguments_fail_as_errors():
     fails(cli("thd", CASES / "thd_hd3_60.txt", args=THD_ARGS[2:]), "arguments")
-    fails(cli("droop", CASES / "droop_linear.txt", args=DROOP_ARGS[:-1] + ["nan"]),
+    fails(cli("droop", CASES / "droop_slope.txt", args=DROOP_ARGS[:-1] + ["nan"]),
           "arguments")
     fails(cli("func", CASES / "func_known.txt",
               args=FUNC_ARGS[:5] + ["40,x"] + FUNC_ARGS[6:]), "arguments")
 
 
 def test_columns_are_found_by_name():
-    text = (CASES / "droop_linear.txt").read_text().split("\n")
+    text = (CASES / "droop_slope.txt").read_text().split("\n")
     rows = [line.split() for line in text[2:] if line.strip()]
     order = [3, 0, 2, 1]                        # iin time iod vclk
     lines = ["  iin time iod vclk"] + [" ".join(r[i] for i in order) for r in rows]
-    r = measure_droop(parse_record("\n".join(lines)), 20000, 1e-6, 26e-6, 0.2e-6, 80e-9)
-    assert r["droop_na"] == pytest.approx(0.30, rel=0.01)
+    r = measure_droop(parse_record("\n".join(lines)), 20000, 25e-6, 20e-6, 0.04e-9, 0.2e-6,
+                      80e-9)
+    assert r["droop_na"] == pytest.approx(droop(mc.droop_rows())["droop_na"], rel=1e-6)
 
 
 def test_held_sample_is_the_mean_of_the_last_fifth_of_the_hold():
@@ -363,7 +400,7 @@ def test_held_sample_is_the_mean_of_the_last_fifth_of_the_hold():
 
 
 def test_repeated_time_point_fails():
-    lines = (CASES / "droop_linear.txt").read_text().split("\n")
+    lines = (CASES / "droop_slope.txt").read_text().split("\n")
     lines.insert(40, lines[40])
     with pytest.raises(MeasureError, match="time does not increase at line 42"):
         parse_record("\n".join(lines))
@@ -373,7 +410,7 @@ def test_record_with_a_flat_clock_fails():
     rows = mc.droop_rows()
     rows[:, 1] = 0.0
     with pytest.raises(MeasureError, match="vclk never moves"):
-        measure_droop(record(rows), 20000, 1e-6, 26e-6, 0.2e-6, 80e-9)
+        droop(rows)
 
 
 def test_cases_are_what_the_generator_writes(tmp_path):

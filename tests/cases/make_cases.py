@@ -19,9 +19,10 @@ known answers:
   inputs give), with a 21 kHz clock, or a run stopped in its 45th hold;
 - func_*: the levels 40,-40,20,-20,5,-5,0,30 nA per side twice after 2 settle periods,
   held = -(input) + error*fullscale/100 with known errors;
-- droop_*: four 20 kHz periods at +80 nA, then the clock held low; the last hold
-  drifts linearly by 0.3 nA over 25 us, or the record ends 20 us into the hold, or
-  nothing is held;
+- droop_*: four 20 kHz periods at +80 nA, then the clock held low for 50 us; the
+  last hold rings (30 nA, decaying with 0.5 us, its envelope under 0.04 nA from
+  3.31 us) and drifts linearly by 0.1 nA over 25 us, or by 0.6 nA; or it rings at
+  0.2 nA to the end; or the record ends 28 us into the hold; or nothing is held;
 - garbled_*: a short valid record with one fault written into it.
 """
 import math
@@ -42,7 +43,11 @@ SETTLE, SAMPLES, CYCLES, AMP = 10, 64, 5, 40e-9
 PEAK = 2 * AMP                       # differential peak of the tone
 LEVELS = [40, -40, 20, -20, 5, -5, 0, 30]
 FUNC_SETTLE, REPEAT, FULLSCALE = 2, 2, 80e-9
-DROOP_NA, DROOP_SPAN = 0.3, 25e-6    # planted drift of the long hold
+DROOP_NA, DROOP_SPAN = 0.1, 25e-6    # planted drift of the long hold
+DROOP_HOLD = 50e-6
+RING_NA, RING_TAU, DROOP_TOL_NA = 30.0, 0.5e-6, 0.04
+RING_SETTLE = RING_TAU * math.log(RING_NA / DROOP_TOL_NA)   # envelope at the band: 3.31 us
+RING_HZ = 7 / (2 * RING_SETTLE)      # a peak of |cos| falls on RING_SETTLE
 
 
 def a3_for_hd3(hd3_dbc, peak):
@@ -61,7 +66,7 @@ def _spread(a, b, n, seed):
     return a + (b - a) * (k + 0.7 * shift) / (n + 1)
 
 
-def synth(fs, periods, iin, held, last_hold=None, breaks=(), duty=0.5):
+def synth(fs, periods, iin, held, last_hold=None, breaks=(), duty=0.5, hold_grid=None):
     """Rows (time, vclk, iod, iin) of `periods` clock periods.
 
     Period k samples on [kT, kT + duty*T] and holds on [kT + duty*T, (k+1)T]; its
@@ -70,7 +75,8 @@ def synth(fs, periods, iin, held, last_hold=None, breaks=(), duty=0.5):
     the time since the output switch closed. With last_hold the clock stays low
     after the last falling edge and the record ends last_hold later; else it ends a
     quarter period into the sampling phase after the last hold. breaks are extra time
-    points (input steps).
+    points (input steps). hold_grid, a list of (offset, count), spreads count points
+    up to each offset from the falling edge in the last hold (else one a microsecond).
     """
     T = 1.0 / fs
     times, clk = [0.0], [VDD]
@@ -88,8 +94,16 @@ def synth(fs, periods, iin, held, last_hold=None, breaks=(), duty=0.5):
         if last_hold is not None and k == periods - 1:
             stop = tf + last_hold
         settle = [ts + 3 * TAU, ts + 30 * TAU]
-        n = POINTS if last_hold is None or k < periods - 1 else int(last_hold / 1e-6)
-        inner = _spread(settle[-1], stop, n, 3 * k + 1)
+        if last_hold is None or k < periods - 1:
+            inner = _spread(settle[-1], stop, POINTS, 3 * k + 1)
+        elif hold_grid is None:
+            inner = _spread(settle[-1], stop, int(last_hold / 1e-6), 3 * k + 1)
+        else:
+            parts, begin = [], settle[-1]
+            for offset, count in hold_grid:
+                parts.append(_spread(begin, min(tf + offset, stop), count, 3 * k + len(parts)))
+                begin = min(tf + offset, stop)
+            inner = np.concatenate(parts)
         times += settle + list(inner)
         clk += [0.0] * (len(settle) + len(inner))
         if last_hold is not None and k == periods - 1:
@@ -199,20 +213,29 @@ def func_worst(first, second):
 
 # droop ---------------------------------------------------------------------------
 
-def droop_rows(drift_na=DROOP_NA, hold=40e-6, dead=False, periods=5, fs=FS):
-    """Periods at +80 nA, then the clock low for `hold`; the last hold drifts."""
+def droop_rows(drift_na=DROOP_NA, hold=DROOP_HOLD, dead=False, periods=5, fs=FS,
+               ring_na=RING_NA, ring_tau=RING_TAU, sign=1.0):
+    """Periods at +80 nA (sign -1: -80 nA), then the clock low for `hold`.
+
+    The last hold rings about its value, ring_na*exp(-s/ring_tau)*cos(2 pi RING_HZ s),
+    and drifts by drift_na over 25 us. Its points are 20 ns apart for the first 10 us
+    and 200 ns after.
+    """
     slope = drift_na * 1e-9 / DROOP_SPAN
 
     def iin(t):
-        return 2 * 40e-9
+        return sign * 2 * 40e-9
 
     def held(k, x, s):
         if dead:
             return 0.0
-        value = -x
-        return value + slope * s if k == periods - 1 else value
+        if k < periods - 1:
+            return -x
+        ring = ring_na * 1e-9 * math.exp(-s / ring_tau) * math.cos(2 * math.pi * RING_HZ * s)
+        return -x + slope * s + ring
 
-    return synth(fs, periods, iin, held, last_hold=hold)
+    grid = [(10e-6, 500), (hold, int((hold - 10e-6) / 200e-9))]
+    return synth(fs, periods, iin, held, last_hold=hold, hold_grid=grid)
 
 
 # garbled -------------------------------------------------------------------------
@@ -263,8 +286,13 @@ def cases():
                              "THD case, clock and tone at 21 kHz instead of 20 kHz"),
         "func_known.txt": (func_rows(FUNC_KNOWN), "func case, known errors "
                            + ",".join(f"{e:+.2f}" for e in FUNC_KNOWN) + " %"),
-        "droop_linear.txt": (droop_rows(), "droop case, 0.3 nA linear drift over 25 us"),
-        "droop_short.txt": (droop_rows(hold=20e-6), "droop case, record ends 20 us "
+        "droop_slope.txt": (droop_rows(), "droop case, 30 nA ring decaying with 0.5 us, "
+                            "then 0.1 nA linear drift over 25 us"),
+        "droop_fast.txt": (droop_rows(drift_na=0.6), "droop case, the same ring, then "
+                           "0.6 nA linear drift over 25 us"),
+        "droop_unsettled.txt": (droop_rows(ring_na=0.2, ring_tau=math.inf), "droop case, a "
+                                "0.2 nA ring to the end of the hold"),
+        "droop_short.txt": (droop_rows(hold=28e-6), "droop case, record ends 28 us "
                             "into the hold"),
         "droop_dead.txt": (droop_rows(dead=True), "droop case, nothing held (iod 0)"),
     }
