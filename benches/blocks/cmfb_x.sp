@@ -1,5 +1,6 @@
 Abbisa CMFB_X block bench: change of vbx over one 25 us hold after the loop has set it
-* The loop is closed on a copy of Gm2's CM pair with its fixed unit sinks, whose drains are X.
+* The loop is closed on a copy of Gm2's CM pair with its fixed unit sinks, whose drains are X; vbp,
+* vbias and vref_x come from the cell's own abbisa_bias, so the loop holds X at the cell's vref_x.
 * The operating point is the settled sampling state (phi2 low); phi2 rises at tstart and stays
 * high for one hold of thold. vbx_droop_mv includes the switch's charge step at the edge.
 .param tstart=1u thold=25u
@@ -9,17 +10,11 @@ Abbisa CMFB_X block bench: change of vbx over one 25 us hold after the loop has 
 * supply of the block and of its load
 Vdd vdd 0 {vdd}
 
-* bias: 5 nA unit diodes on their own supply, each source 1 GOhm || 50 fF
-Vbs vbs 0 {vdd}
-Ibn vbs vbias 5n
-Rbn vbias 0 1G
-Cbn vbias 0 50f
-XBn vbias vbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
-Ibp vbp 0 5n
-Rbp vbp vbs 1G
-Cbp vbp 0 50f
-XBp vbp vbp vbs vbs sg13_lv_pmos w=1u l=4u ng=1
-Vref vref_x 0 0.37
+* bias from the cell's own abbisa_bias on its own supply (iref 5.0 nA into the pin): vbp, vbias, vref_x
+Vdb vdb 0 {vdd}
+.include benches/iref.inc
+Xref vdb iref iref_source
+Xbias vdb 0 iref 0 0 vbp vbias vbr vref_g vref_x pdi abbisa_bias
 
 * phi2: 0-vdd, 5 ns edges, through 10 kOhm
 Vphi phis 0 pulse(0 {vdd} {tstart} 5n 5n {thold} {4*thold})
@@ -37,9 +32,10 @@ Cxn xn 0 20f
 
 .control
 set num_threads=1
-save v(vbx) v(xp) v(xn) v(vref_x) v(phi2)
+save v(vbx) v(xp) v(xn) v(vref_x) v(phi2) v.xref.vpin#branch
 let tend = tstart + thold + 1u
 tran 1n $&tend 0 20n
+.include benches/iref_pin.inc
 
 * vbx at the end of sampling and of the hold
 let tend_hold = tstart + thold
