@@ -5,8 +5,13 @@ Abbisa stb_cmfb: common-mode loop gains by Tian's method, loops broken at vbn/vb
 * sampling state (clk high) and in the hold state (clk low: H floats, S3 joins X to the load) and
 * the worse margin is printed (F4). All runs use 1 TOhm node shunts (see below). CMFB_X acts only while sampling, so it is run there.
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(driver)/v(receiver), Ti = i(driver side)/i(receiver side).
+* Then the CM errors of G and X in the sampling state, at zero and at +-full-scale DC input.
 .param fs=20e3
 .param clkv=1
+* full scale per side: 40 nA in mode 0, 100 nA in mode 1 (mode comes from the row's 'at'); the DC
+* input of the CM error points is idc_fs times full scale
+.param ifs={40n + 60n*mode}
+.param idc_fs=0
 * Hold: H floats on CH and vbx on CMFB_X's hold capacitor, and their DC levels come from leakage,
 * which the operating point cannot resolve. A 100 GOhm shunt on every node gives H one (at most
 * 13 pA, under 1e-2 of the smallest bias current; at the loops' crossovers, above 50 kHz, its
@@ -46,12 +51,15 @@ Vig vbn2 vbn DC 0 AC 0
 Iig 0 vbn DC 0 AC 0
 Vix vbx2 vbx DC 0 AC 0
 Iix 0 vbx DC 0 AC 0
-Iinp 0 sp 0
-Iinn 0 sn 0
+Iinp 0 sp {idc_fs*ifs}
+Iinn 0 sn {-idc_fs*ifs}
 .control
 set num_threads=1
 let pm_g = vector(2)
 let k = 0
+let cm_g = vector(3)
+let cm_x = vector(3)
+let j = 0
 * CMFB_G, sampling then hold
 foreach st 1 0
   alterparam clkv = $st
@@ -145,12 +153,40 @@ if pm_x_deg < -180
 end
 echo "CMFB_X crossover $&x_ugf Hz"
 echo "pm_x_deg = $&pm_x_deg"
-* the CM loops' static errors at the sampling-state operating point (printed, not a figure)
-op
-let e_g = 1000*((v(gp) + v(gn))/2 - v(vref_g))
-let e_x = 1000*((v(xcore.xp) + v(xcore.xn))/2 - v(vref_x))
-echo "operating point, sampling: G CM less vref_g $&e_g mV, X CM less vref_x $&e_x mV"
-let iref_pin_na = 1e9*v.xref.vpin#branch
-echo "iref_pin_na = $&iref_pin_na"
+* CM errors of G and X against vref_g and vref_x at the sampling-state operating point: zero input,
+* then +full scale and -full scale DC input per side (the sign with the larger magnitude is printed)
+foreach sgn 0 1 -1
+  alterparam clkv = 1
+  alterparam idc_fs = $sgn
+  reset
+  op
+  if $sgn = 0
+    let iref_pin_na = 1e9*v.xref.vpin#branch
+    echo "iref_pin_na = $&iref_pin_na"
+  end
+  let cm_g[j] = 1000*((v(gp) + v(gn))/2 - v(vref_g))
+  let cm_x[j] = 1000*((v(xcore.xp) + v(xcore.xn))/2 - v(vref_x))
+  let j = j + 1
+end
+let gcm_err0_mv = cm_g[0]
+let xcm_err0_mv = cm_x[0]
+let gcm_errfs_mv = cm_g[1]
+if abs(cm_g[2]) > abs(cm_g[1])
+  let gcm_errfs_mv = cm_g[2]
+end
+let xcm_errfs_mv = cm_x[1]
+if abs(cm_x[2]) > abs(cm_x[1])
+  let xcm_errfs_mv = cm_x[2]
+end
+let g_pos = cm_g[1]
+let g_neg = cm_g[2]
+let x_pos = cm_x[1]
+let x_neg = cm_x[2]
+echo "operating point, sampling, +full scale: G CM less vref_g $&g_pos mV, X CM less vref_x $&x_pos mV"
+echo "operating point, sampling, -full scale: G CM less vref_g $&g_neg mV, X CM less vref_x $&x_neg mV"
+echo "gcm_err0_mv = $&gcm_err0_mv"
+echo "xcm_err0_mv = $&xcm_err0_mv"
+echo "gcm_errfs_mv = $&gcm_errfs_mv"
+echo "xcm_errfs_mv = $&xcm_errfs_mv"
 .endc
 .end

@@ -2,7 +2,8 @@ Abbisa thd200k: THD of the held samples at 200 kS/s (mode 1), 100 nA amplitude, 
 * Hand-written bench. 10 clock periods to settle, then 64 held samples (settle counted in periods, F8).
 * The tone starts at t = 0; the first sampling instant is the clock's first falling edge (tper/2).
 * Record thd200k.dat: time, clock pin, differential output current, differential input current;
-* measure.thd prints thd_dbc, gain (about -1: the held copy is inverted), n_samples.
+* measure.thd prints thd_dbc, gain (about -1: the held copy is inverted), n_samples. The deck
+* prints G's least distance from each rail over the record (g_room_lo_mv, g_room_hi_mv).
 .param fs=200e3 mode=1 amp=100n fin={5/64*fs}
 .include benches/fixture.inc
 * The IP's supply feeds the IP and iref only; mode and pd on sources of their own.
@@ -26,6 +27,11 @@ set num_threads=1
 run
 .include benches/guard.inc
 .include benches/iref_pin.inc
+* G's least distance above vss and below vdd over the record
+let g_room_lo_mv = 1000*min(vecmin(v(xip.gp)), vecmin(v(xip.gn)))
+let g_room_hi_mv = 1000*min(vecmin(v(vdd) - v(xip.gp)), vecmin(v(vdd) - v(xip.gn)))
+echo "g_room_lo_mv = $&g_room_lo_mv"
+echo "g_room_hi_mv = $&g_room_hi_mv"
 let vclk = v(clk)
 let iod = vamp#branch - vamn#branch
 let iin = vinp#branch - vinn#branch
