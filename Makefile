@@ -85,3 +85,11 @@ plot-thd:
 .PHONY: sweep
 sweep: netlist layout
 	python3 -m model.sweep --corner tt
+
+# thd_20k and power at 4.5 and 5.5 nA into iref, thd_20k at the three mismatch samples of largest G
+# common-mode error and at 11/128 fs, run once outside CI (doc/tolerance.md). TOLERANCE_JOBS ngspice
+# runs at once, one thread each.
+TOLERANCE_JOBS ?= 2
+.PHONY: tolerance
+tolerance: netlist layout
+	python3 tolerance/run.py -j $(TOLERANCE_JOBS)
