@@ -3,7 +3,8 @@ Abbisa design review table
 
 One row per finding of the design reviews: the review of the plan (F1-F10), its second review
 (two cases), the review of the changes for the corners and the drawn core (C1-C8), and the
-second reading of the revised changes (D1-D6). "Sign-off
+second reading of the revised changes (D1-D6), and the review of the drawn and extracted cell
+(T1-T11). "Sign-off
 run" is ``signoff run signoff/abbisa.toml`` in CI; its figures are in the README's results table.
 Every figure names its run and whether it comes from the schematic or the extracted layout.
 
@@ -283,3 +284,116 @@ with the specification only, before the leaves were drawn.
      - Read in ``xschem/src``; the layout size tables repeat the same W and L.
      - fixed
 
+
+Review of the drawn and extracted cell
+--------------------------------------
+
+One reading of the leaf netlists, the assembly, the benches, the pending list and the design
+notes, with the records of a CI run on a fresh clone and scratch runs. T7-T11 come from a
+reading of the changed plan. The plan's order takes the circuit findings in turn: the benches
+and the recentring first, then room on G (T5, T7, T10), then the CM loops with gain (T4, T11).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 26 26 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - State
+   * - T1 the reference pin took 5.7-6.2 nA
+     - The fixture hung the reference's 1 GOhm from vdd to the pin, so the pin took 5 nA plus
+       (vdd - V(iref))/1 GOhm: every current 14-25 % high, and the ss THD margin and the power
+       measured off the specification's conditions. The block decks lost 4-8 % to vss.
+     - high
+     - One reference model, ``benches/iref.inc``: 5.0 nA from a source with 1 TOhm || 50 fF
+       (a cascoded mirror's impedance), used by the fixture, the load and every block and model
+       deck; each bench prints ``iref_pin_na`` from a 0 V ammeter at the pin. Every row was
+       rerun, and the cell recentred on it (T8).
+     - iref_pin_na in every bench's printout (5.000-5.001 nA, sign-off run); ``make tolerance``
+       at 4.5 and 5.5 nA into the pin (``doc/tolerance.md``).
+     - fixed
+   * - T2 droop read the load's settling
+     - droop took Iod at t_h + 1 us and t_h + 26 us; at ff the load was still 12 nA off at 1 us,
+       so 11.85 nA was settling, not leakage.
+     - high
+     - ``measure.droop`` fits a line to Iod over the last 20 us of a 50 us hold; t_s is the first
+       time after which Iod stays within 0.04 nA of that line; droop_na is the change of Iod
+       over 25 us from t_s. The settling time is its own project row, hold_settle (at most
+       5 us, every corner), so that what the old window saw stays in sight.
+     - droop at ff (the locked row) and hold_settle at tt, ss and ff (sign-off run).
+     - @T2STATE@
+   * - T3 block benches away from the cell's levels
+     - Gm1's bench held G at 0.3 V and CMFB_G's put G's CM at 0.3 V; the cell has G near 0.1 V at
+       ff. cmfb_g_range summed two pairs whose changes cancel by symmetry (0.13 %).
+     - medium
+     - Gm1's bench takes X at the bias block's vref_x and G at vref_g and 45 mV below (gm_us the
+       lower); CMFB_G's and CMFB_X's benches are biased by abbisa_bias at the cell's levels;
+       cmfb_g_range is now the change of CMFB_G's CM sensitivity at +-90 mV DM a side (limits
+       unchanged, +-10 %).
+     - gm1_gm and cmfb_g_range in ``signoff/core.toml`` (sign-off run, extracted leaves).
+     - @T3STATE@
+   * - T4 CM loops without DC gain
+     - Diode-loaded CMFB pairs (about 150 nS of CM gain a side) let process and mismatch set
+       Gm2's Iq; under mismatch the sense pairs' offsets move Iq by about +-25 %.
+     - high
+     - Not fixed in this step: the CM loops with DC gain and linear sensing are the next step of
+       the plan's order. The CM errors are now printed as evidence: stb_cmfb at zero and full
+       scale, func, and offset per mismatch sample.
+     - stb_cmfb, func and offset prints (sign-off run); thd_20k at ss at the three samples of
+       largest G CM error (``doc/tolerance.md``).
+     - @T4STATE@
+   * - T5 G rests on the vss rail
+     - The grounded-source core leaves G 0.05-0.09 V above vss at ff 70 C, 33 mV on the peaks at
+       ff 1.32 V 0 C; in power-down G is clamped onto vss and goes past it.
+     - high
+     - Not fixed in this step (room on G is the plan's next step). G's least distance from each
+       rail is now printed by func, thd20k and thd200k.
+     - g_room_lo_mv and g_room_hi_mv in func, thd20k and thd200k (sign-off run).
+     - open (startup pending)
+   * - T6 noise at zero input in the sampling state only
+     - The class-AB devices' shot noise at the signal, the hold state and the sampling-to-hold
+       correlation are missing; by hand the 66 dB stretch row lies beyond this cell.
+     - medium
+     - Not done in this step; the stretch rows stay printed and listed.
+     - sndr_model and dr_model (model bench, sign-off run).
+     - open (stretch rows pending)
+   * - T7 no guarded node on a rail, against R5
+     - In power-down a gate can only be held by a device to a rail.
+     - medium
+     - Taken with T5 in the next step: while powered no guarded node rests on a rail; in
+       power-down the guarded gates rest inside the rails through leakage devices. The guard is
+       not widened.
+     - startup and ``make supply`` (power-down rows).
+     - open (startup and datasheet-supply-pd-clock pending)
+   * - T8 removing CMFB_G's error removes ss Iq
+     - The ss THD margin rested partly on CMFB_G's static error (in-cell Iq x 1.4 at ss); at
+       5.0 nA thd_20k read -53.3 dBc at ss.
+     - high
+     - @T8FIX@
+     - @T8RUN@
+     - @T8STATE@
+   * - T9 droop's window criterion
+     - A band against the ideal input lets the static gain error in; one against the cell's own
+       later value bounds droop by itself.
+     - medium
+     - The line fitted over the hold's last 20 us and the 0.04 nA band of T2.
+     - ``tests/test_measure.py``: ringing with 0.6 nA per 25 us reads about 0.6 nA and fails
+       the row; 0.1 nA per 25 us and twice that are told apart; a record that never settles, a
+       truncated one and a dead one fail; the swapped sign reads the same magnitude.
+     - fixed
+   * - T10 a PMOS sinh core needs an NMOS Gm1
+     - With the specification's PMOS Gm1 a PMOS core would put G and X near vdd, where the NMOS
+       switches lose their drive at ff.
+     - medium
+     - The candidate is dropped; the core stays NMOS in the next step.
+     - Read in the plan's changes; no run needed.
+     - dropped
+   * - T11 linear CM sensing to +-150 mV a side
+     - Full scale is about +-66 mV a side at 70 C; +-150 mV would halve the sense gm.
+     - low
+     - The CM sense range is +-90 mV a side, and CMFB_G's block row is taken there.
+     - cmfb_g_range at +-90 mV DM a side (``signoff/core.toml``).
+     - @T11STATE@
