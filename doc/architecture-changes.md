@@ -86,3 +86,56 @@ and the nets between the leaves carry estimated wire loads sized from this floor
 Every cell has substrate ties within 20 um of every N+ area and tied wells, and every port
 labelled on metal. Nets between leaves run on Metal2 and Metal3. Their estimated loads are about
 0.1 fF per um of the distances between the cells' ports in this floorplan.
+
+## Gm2's Iq and the power at 5.0 nA
+
+With the reference at 5.0 nA at the pin, every current fell by 14-25 % and thd20k at ss went to
+-53.3 dBc, power at tt to 216.4 nW (netlist of 83751bc, extracted leaves). We recounted the Iq
+that ss THD needs before the CM loops get DC gain, by hand and with the model bench at ss.
+
+The CM-lag term of design note 46 carries almost all of the distortion. On thd20k's 64-sample
+record the model gives -54.2 dBc at ss, -55.2 dBc from the CM lag alone and -72.6 dBc without it
+(the tracking through CH). By hand, HD3 = k_cm tau_cm cm_quad A² ω / 2 = 14.0/V × 3.0 us ×
+5.2 uV/nA² × (40 nA)² × 9.8e3/s / 2, which is -55.3 dBc. cm_quad is set by CMFB_G's static error:
+each weak-inversion sense pair compares one G with vref_g, and at ±74 mV a side (full scale at ss)
+its gain falls, so an error of e at zero signal grows with the square of the level. cm_quad
+changes sign with e (design note 54), so the lever is the static error, not the tracking term.
+
+| Case at ss | Block Iq (nA) | G CM less vref_g | cm_quad (uV/nA²) | thd20k at ss (dBc) | Power at tt (nW) |
+|---|---|---|---|---|---|
+| 83751bc at 5.0 nA | 21.2 | +10.9 mV | +5.2 | -53.3 | 216.4 |
+| XM29 1u/10u | 21.2 | +2.4 mV | +1.2 | -59.9 | 210.1 |
+| XM29 1u/10u, XM40 1u/15u | 18.5 | +3.0 mV | not run | -56.1 | 207.9 |
+| XM29 1u/13u, XM40 1u/10u (built) | 27.3 | +8.1 mV | +3.7 | -57.1 | 223.1 |
+| (a) G's CM at vref_g, CM rise within ±3 mV at full scale | 13 or more | 0 | ±1.9 at most | -57 (model) | ~205 + 12 |
+| (b) as (a), sense pairs' offset at -2 sigma (-3.1 mV) | 13.6 or more | -3.1 mV | ±1.9 at most | -57 (model) | ~206 + 12 |
+
+Transistor THD and power are sign-off sims on the extracted leaves; cm_quad and the model THD come
+from the model bench at ss on the same netlists. For (a) and (b) the model's figure carries 1 dB
+for the model's error at ss (-54.2 dBc against -53.3 dBc on 83751bc), and the power allows 12 nW
+for the gain stages that the CM loops with DC gain will add (one stage a loop at Iu, 5 nA in mode
+0, at 1.2 V). Power falls about 1 nW a nA of block Iq at tt in these runs.
+
+The built point meets every physical row at tt, ss and ff (design note 54). Its model_thd is
+missed at tt, where the model's CM-lag and tracking terms cancel and the transistors' do not
+(design note 55).
+
+- The sense pairs' own offset is small: the kit gives 2.2 mV um per sg13_lv_pmos for the
+  threshold, so a 2u/1u pair has 2.2 mV and the two pairs' common mode 1.6 mV (1 sigma). The
+  7-8 mV of the review is the whole loop's error without DC gain, where the vbias reference, the
+  vbias feed against Gm1's tail and the fixed loads dominate through CMFB_G's ~150 nS a side
+  (13 mV by hand). Eight mismatch samples of stb_cmfb at tt gave G's CM error from -17.1 to
+  +14.5 mV, 9.1 mV 1 sigma. With the present CMFB_G such an error moves cm_quad by about 1 uV/nA²
+  a millivolt (-9.8 mV gave -7.8 uV/nA² and a model THD of -43.9 dBc at ss), so THD under mismatch
+  is the first check for the tolerance runs.
+- THD alone asks no more than about 13 nA once G's CM stays at vref_g. The full-scale step of func
+  asks more at ss. With about 22 nA in the cell (XM29 1u/10u; block Iq times exp(k_cm e)) X- rose
+  to 0.55 V, S1 lost its overdrive and inn went 55 mV above vdd, which voided the run; with about
+  25 nA (83751bc) and 30 nA (built) X kept 276 mV and 279 mV from the rails. With Iq held at
+  about 25 nA for the step, the power in case (a) is about 220 + 12 nW. So the 15-20 nA band needs
+  S1's drive or the loop's step response mended as well; the gm2_iq row stays listed.
+- The levers are, in order: CMFB_G's static error centred (built now, in abbisa_bias), then CM
+  loops with DC gain and linear sensing (cm_quad near zero at every corner and under mismatch),
+  then a smaller Iq with S1's drive at ss mended. Smaller fixed sinks at X once CMFB_X has gain
+  (2 x 5 nA) would pay for the gain stages' 12 nW. A smaller CH only reduces the tracking term,
+  which lies near -72 dBc.

@@ -426,6 +426,66 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     peaks, under the ~4 UT (94 mV at 0 C) that Gm1's loads need to stay saturated (the G room of
     note 25, now cold). Listed with sf (note 52).
 
+54. **thd20k -53.3 dBc at ss with the reference at 5.0 nA** (thd20k at ss, sign-off sim of the
+    netlist of 83751bc, extracted leaves; -55.4 dBc when the pin took 5.68 nA at ss). The model bench
+    at ss puts it in the CM-lag term of note 46: on thd20k's 64-sample record the model gives
+    -54.2 dBc, -55.2 dBc from the CM lag alone and -72.6 dBc with cm_quad set to 0 (scratch runs of
+    model/abbisa.py on the bench's parameters). cm_quad follows CMFB_G's static error e: each
+    weak-inversion sense pair compares one G with vref_g, its gain falls at the ±74 mV a side of full
+    scale at ss, and so an error present at zero signal grows with the signal's square. A sweep of the
+    vbias feed XM29, which moves e at every corner, shows cm_quad changing sign near e = +1.5 mV and
+    steeper below it (stb_cmfb operating points and the model bench's cm_step, mode 0, scratch):
+
+    | XM29 | e at ss | cm_quad at ss | e at tt | e at ff |
+    |---|---|---|---|---|
+    | 1u/14u (83751bc) | +10.9 mV | +5.17 uV/nA² | +3.6 mV | -12.0 mV |
+    | 1u/11u | +5.1 mV | +3.13 uV/nA² | | -17.3 mV |
+    | 1u/10u | +2.4 mV | +1.19 uV/nA² | -5.8 mV | -19.7 mV |
+    | 1u/9u | -0.8 mV | -3.18 uV/nA² | | -22.5 mV |
+    | 1u/7u | -9.8 mV | -7.75 uV/nA² | | -29.8 mV |
+
+    e at ss stays about 7.5 mV above e at tt whatever XM29 is, so no common trim puts both near
+    +1.5 mV. Raising Iq helps at both, because a smaller G DM reaches full scale and compresses the
+    pairs less. Each attempt below is a sign-off sim on the extracted leaves:
+    - Attempt 1, XM29 1u/10u (e +2.4 mV at ss): thd20k -59.9 dBc at ss and -57.2 dBc at ff, but
+      -49.5 dBc at tt, where e fell to -5.8 mV; func at ss voided, inn 55 mV above vdd on the
+      full-scale step (X- at 0.55 V, where S1's NMOS has lost its overdrive; X DM peak 480 mV against
+      392 mV on 83751bc), with ~11 % less Iq in the cell at ss; func at ff 0.90 %, power 210.1 nW.
+      With XM40 also at 1u/15u (block Iq 18.8, 18.5 and 20.3 nA) thd20k at ss was -56.1 dBc and power
+      207.9 nW. Not kept.
+    - Attempt 2, XM29 1u/13u and XM40 1u/10u, chosen from four pairs screened with the model bench:
+      e +0.5 mV at tt and +8.1 mV at ss, Iq ~29 % higher (block Iq 27.9, 27.3 and 29.7 nA), full-scale
+      G DM 129 mV at ss (147 mV before, gm2 block bench), cm_quad at ss 3.72 uV/nA². Every physical
+      row is met (table below), but model_thd reads -12.6 dB at tt (note 55). Kept.
+    - Attempt 3, XM29 1u/12u and XM40 1u/10u (e -1.7 mV at tt, +6.2 mV at ss; model_thd +0.5 dB at
+      tt): thd20k -59.4 dBc (tt), -58.0 (ss) and -64.0 (ff), power 220.8 nW, but pm_loop 44.6 deg
+      at ss, mode 0, against 45.1 deg for attempt 2. Not kept: a missed loop margin weighs more
+      than a missed model comparison.
+
+    Attempt 2 on the extracted leaves (sign-off sims of the netlist of 7fa8349; offset from 4 mismatch
+    samples):
+
+    | Row | tt | ss | ff |
+    |---|---|---|---|
+    | func err_pct | 0.069 % | 0.186 % | 0.657 % |
+    | x_margin_mv | 223 | 279 | 176 |
+    | thd20k | -72.6 dBc | -57.1 dBc | -65.2 dBc |
+    | thd200k | | -70.5 dBc | -67.4 dBc |
+    | pm_loop, mode 0 / 1 | 52.8 / 57.3 deg | 45.1 / 53.5 deg | 73.6 / 59.8 deg |
+    | pm_loop_fs, mode 0 / 1 | 53.6 / 57.5 deg | 43.1 / 53.1 deg | 38.4 / 60.5 deg |
+    | pm_cmfb_g, mode 0 / 1 | 56.4 / 47.4 deg | 57.3 / 47.3 deg | 107.9 / 49.2 deg |
+    | pm_cmfb_x, mode 0 / 1 | 77.2 / 75.0 deg | 81.4 / 77.9 deg | 78.5 / 74.5 deg |
+    | power | 223.1 nW | | |
+    | offset, mean ± 3 sigma | -0.045 to +0.065 nA | | |
+    | model_thd | -12.6 dB | | |
+    | gm2_iq (block bench) | 27.9 nA | 27.3 nA | 29.7 nA |
+
+    pm_loop at ss, mode 0 is 45.1 deg (48.4 on 83751bc), as gm2 rose with Iq; the stretch row
+    pm_loop_fs falls to 38.4 deg at ff, mode 0. The bias block draws 16.3 nA besides iref at tt
+    (15.7 before, bias block bench). The other block rows of the drawn leaves hold at tt, ss and ff
+    (gm1_gm 0.83-1.12 uS, cmfb_g_range, cmfb_x_hold, swcap_charge). The recount of Iq and power for CM loops with DC gain is in the
+    architecture changes.
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
@@ -505,3 +565,14 @@ from block decks run by the model bench at each corner (`model/bench.py`).
     needs, because the 200 kS/s mode shares Gm1's ratios and CH. Not changed: a mode-0 loop
     slowed by 10 (Gm1's tail or a larger CH switched in by mode) would gain about 10 dB if the
     density at G stayed, short of the 24 dB needed, and CH enters the tracking error that THD, the binding row, rests on.
+
+55. **model_thd -12.6 dB at tt after note 54** (model bench at tt, sign-off sim, extracted leaves):
+    on the bench's 16-sample record the transistors give -74.5 dBc (hd3 -76.8 dBc) and the model
+    -87.1 dBc. With CMFB_G's static error near zero at tt (+0.5 mV), cm_quad is -0.47 uV/nA², and
+    the model's CM-lag term (-75.2 dBc alone) and its tracking term (-77.9 dBc alone, thd20k's
+    record) have opposite signs and cancel to -85 dBc. The transistors do not cancel: about 0.01 nA
+    of harmonic in the held differential current separates the two. The cm_step deck at tt (83751bc) shows
+    why one lag is too simple: G's CM first dips (to -0.7 of its final step at 0.5 us) and then rises
+    over ~5 us. With the error at -1.7 mV (attempt 3 of note 54) the CM term leads and the model
+    is within 0.5 dB, but pm_loop misses. Not mended: the model needs the CM response's two parts;
+    listed.
