@@ -12,7 +12,7 @@ Each change was made on a simulation named in `doc/design-notes.md`.
 | Gm1 tail | ~60 nA | 75 nA (15 units) | A full-scale step (net 80 nA into X at the start of sampling) drove X within 55 mV of vdd at ss with 60 nA (func, ss); 75 nA keeps X's DM peak near 0.2 V (scratch run of func at ss). |
 | Rz | ~(1 + (C_X + C_G)/CH)/gm1 | 2.5u/4u, ~1.4 MOhm in mode 0 | First ~1/gm1 (5u/4u, 0.7 MOhm): above the Rz-CH zero the loop gain flattens at about gm2*Rz, and at 1.5/gm1 the first Gm2 crossed at its high poles at full scale (stb: 39 deg at tt). On the extracted leaves 0.7 MOhm left a right-half-plane zero near 0.7 MHz at zero input (41 deg at ss); 1.4 MOhm gives 56-77 deg (design note 31). |
 | vref_g | equal in both modes | follows the mode | vref_g sets Gm2's Iq through the G common mode; Iq is x10 in mode 1 like every other current. |
-| Gm2 Iq | 15-20 nA | ~19 nA (core 9.5 nA at tt) | Raises G at ff 70 C enough for CMFB_G's loop gain, and lowers x to ~2.1 (THD at ss); power stays under 250 nW (power bench). |
+| Gm2 Iq | 15-20 nA | 27.3-29.7 nA over tt, ss, ff (gm2 block bench) | A smaller G DM at full scale compresses CMFB_G's sense pairs less, and that compression with CMFB_G's lag sets THD at ss; the step of func at ss also asks about 25 nA in the cell. Power 223.1 nW at tt (the recount below, design note 54). |
 | Gm2 core | (not sized) | 0.15u/8u, mirrors 0.5u/1u | Weak inversion up to the peaks at the G levels Gm1's loads allow (design notes 7, 8b, 8c). |
 
 ## Changes for the corners and the drawn core
