@@ -12,7 +12,7 @@ Each change was made on a simulation named in `doc/design-notes.md`.
 | Gm1 tail | ~60 nA | 75 nA (15 units) | A full-scale step (net 80 nA into X at the start of sampling) drove X within 55 mV of vdd at ss with 60 nA (func, ss); 75 nA keeps X's DM peak near 0.2 V (scratch run of func at ss). |
 | Rz | ~(1 + (C_X + C_G)/CH)/gm1 | 2.5u/4u, ~1.4 MOhm in mode 0 | First ~1/gm1 (5u/4u, 0.7 MOhm): above the Rz-CH zero the loop gain flattens at about gm2*Rz, and at 1.5/gm1 the first Gm2 crossed at its high poles at full scale (stb: 39 deg at tt). On the extracted leaves 0.7 MOhm left a right-half-plane zero near 0.7 MHz at zero input (41 deg at ss); 1.4 MOhm gives 56-77 deg (design note 31). |
 | vref_g | equal in both modes | follows the mode | vref_g sets Gm2's Iq through the G common mode; Iq is x10 in mode 1 like every other current. |
-| Gm2 Iq | 15-20 nA | ~19 nA (core 9.5 nA at tt) | Raises G at ff 70 C enough for CMFB_G's loop gain, and lowers x to ~2.1 (THD at ss); power stays under 250 nW (power bench). |
+| Gm2 Iq | 15-20 nA | 27.3-29.7 nA over tt, ss, ff (gm2 block bench) | A smaller G DM at full scale compresses CMFB_G's sense pairs less, and that compression with CMFB_G's lag sets THD at ss; the step of func at ss also asks about 25 nA in the cell. Power 223.1 nW at tt (the recount below, design note 54). |
 | Gm2 core | (not sized) | 0.15u/8u, mirrors 0.5u/1u | Weak inversion up to the peaks at the G levels Gm1's loads allow (design notes 7, 8b, 8c). |
 
 ## Changes for the corners and the drawn core
@@ -86,3 +86,56 @@ and the nets between the leaves carry estimated wire loads sized from this floor
 Every cell has substrate ties within 20 um of every N+ area and tied wells, and every port
 labelled on metal. Nets between leaves run on Metal2 and Metal3. Their estimated loads are about
 0.1 fF per um of the distances between the cells' ports in this floorplan.
+
+## Gm2's Iq and the power at 5.0 nA
+
+With the reference at 5.0 nA at the pin, every current fell by 14-25 % and thd20k at ss went to
+-53.3 dBc, power at tt to 216.4 nW (netlist of 83751bc, extracted leaves). We recounted the Iq
+that ss THD needs before the CM loops get DC gain, by hand and with the model bench at ss.
+
+The CM-lag term of design note 46 carries almost all of the distortion. On thd20k's 64-sample
+record the model gives -54.2 dBc at ss, -55.2 dBc from the CM lag alone and -72.6 dBc without it
+(the tracking through CH). By hand, HD3 = k_cm tau_cm cm_quad A² ω / 2 = 14.0/V × 3.0 us ×
+5.2 uV/nA² × (40 nA)² × 9.8e3/s / 2, which is -55.3 dBc. cm_quad is set by CMFB_G's static error:
+each weak-inversion sense pair compares one G with vref_g, and at ±74 mV a side (full scale at ss)
+its gain falls, so an error of e at zero signal grows with the square of the level. cm_quad
+changes sign with e (design note 54), so the lever is the static error, not the tracking term.
+
+| Case at ss | Block Iq (nA) | G CM less vref_g | cm_quad (uV/nA²) | thd20k at ss (dBc) | Power at tt (nW) |
+|---|---|---|---|---|---|
+| 83751bc at 5.0 nA | 21.2 | +10.9 mV | +5.2 | -53.3 | 216.4 |
+| XM29 1u/10u | 21.2 | +2.4 mV | +1.2 | -59.9 | 210.1 |
+| XM29 1u/10u, XM40 1u/15u | 18.5 | +3.0 mV | not run | -56.1 | 207.9 |
+| XM29 1u/13u, XM40 1u/10u (built) | 27.3 | +8.1 mV | +3.7 | -57.1 | 223.1 |
+| (a) G's CM at vref_g, CM rise within ±3 mV at full scale | 13 or more | 0 | ±1.9 at most | -57 (model) | ~205 + 12 |
+| (b) as (a), sense pairs' offset at -2 sigma (-3.1 mV) | 13.6 or more | -3.1 mV | ±1.9 at most | -57 (model) | ~206 + 12 |
+
+Transistor THD and power are sign-off sims on the extracted leaves; cm_quad and the model THD come
+from the model bench at ss on the same netlists. For (a) and (b) the model's figure carries 1 dB
+for the model's error at ss (-54.2 dBc against -53.3 dBc on 83751bc), and the power allows 12 nW
+for the gain stages that the CM loops with DC gain will add (one stage a loop at Iu, 5 nA in mode
+0, at 1.2 V). Power falls about 1 nW a nA of block Iq at tt in these runs.
+
+The built point meets every physical row at tt, ss and ff (design note 54). Its model_thd is
+missed at tt, where the model's CM-lag and tracking terms cancel and the transistors' do not
+(design note 55).
+
+- The sense pairs' own offset is small: the kit gives 2.2 mV um per sg13_lv_pmos for the
+  threshold, so a 2u/1u pair has 2.2 mV and the two pairs' common mode 1.6 mV (1 sigma). The
+  7-8 mV of the review is the whole loop's error without DC gain, where the vbias reference, the
+  vbias feed against Gm1's tail and the fixed loads dominate through CMFB_G's ~150 nS a side
+  (13 mV by hand). Eight mismatch samples of stb_cmfb at tt gave G's CM error from -17.1 to
+  +14.5 mV, 9.1 mV 1 sigma. With the present CMFB_G such an error moves cm_quad by about 1 uV/nA²
+  a millivolt (-9.8 mV gave -7.8 uV/nA² and a model THD of -43.9 dBc at ss), so THD under mismatch
+  is the first check for the tolerance runs.
+- THD alone asks no more than about 13 nA once G's CM stays at vref_g. The full-scale step of func
+  asks more at ss. With about 22 nA in the cell (XM29 1u/10u; block Iq times exp(k_cm e)) X- rose
+  to 0.55 V, S1 lost its overdrive and inn went 55 mV above vdd, which voided the run; with about
+  25 nA (83751bc) and 30 nA (built) X kept 276 mV and 279 mV from the rails. With Iq held at
+  about 25 nA for the step, the power in case (a) is about 220 + 12 nW. So the 15-20 nA band needs
+  S1's drive or the loop's step response mended as well; the gm2_iq row stays listed.
+- The levers are, in order: CMFB_G's static error centred (built now, in abbisa_bias), then CM
+  loops with DC gain and linear sensing (cm_quad near zero at every corner and under mismatch),
+  then a smaller Iq with S1's drive at ss mended. Smaller fixed sinks at X once CMFB_X has gain
+  (2 x 5 nA) would pay for the gain stages' 12 nW. A smaller CH only reduces the tracking term,
+  which lies near -72 dBc.
