@@ -324,7 +324,7 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
        over 25 us from t_s. The settling time is its own project row, hold_settle (at most
        5 us, every corner), so that what the old window saw stays in sight.
      - droop at ff (the locked row) and hold_settle at tt, ss and ff (sign-off run).
-     - @T2STATE@
+     - fixed for droop (met at ff); open for hold_settle (9-13 us: G's CM still moving after the load settles, design note 56; pending)
    * - T3 block benches away from the cell's levels
      - Gm1's bench held G at 0.3 V and CMFB_G's put G's CM at 0.3 V; the cell has G near 0.1 V at
        ff. cmfb_g_range summed two pairs whose changes cancel by symmetry (0.13 %).
@@ -334,7 +334,7 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
        cmfb_g_range is now the change of CMFB_G's CM sensitivity at +-90 mV DM a side (limits
        unchanged, +-10 %).
      - gm1_gm and cmfb_g_range in ``signoff/core.toml`` (sign-off run, extracted leaves).
-     - @T3STATE@
+     - fixed (gm1_gm met); cmfb_g_range misses at -70 to -84 % (design note 57; pending)
    * - T4 CM loops without DC gain
      - Diode-loaded CMFB pairs (about 150 nS of CM gain a side) let process and mismatch set
        Gm2's Iq; under mismatch the sense pairs' offsets move Iq by about +-25 %.
@@ -344,7 +344,7 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
        scale, func, and offset per mismatch sample.
      - stb_cmfb, func and offset prints (sign-off run); thd_20k at ss at the three samples of
        largest G CM error (``doc/tolerance.md``).
-     - @T4STATE@
+     - open: the next step of the plan (pending rows cmfb_g_range, startup, tolerance misses)
    * - T5 G rests on the vss rail
      - The grounded-source core leaves G 0.05-0.09 V above vss at ff 70 C, 33 mV on the peaks at
        ff 1.32 V 0 C; in power-down G is clamped onto vss and goes past it.
@@ -372,9 +372,9 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
      - The ss THD margin rested partly on CMFB_G's static error (in-cell Iq x 1.4 at ss); at
        5.0 nA thd_20k read -53.3 dBc at ss.
      - high
-     - @T8FIX@
-     - @T8RUN@
-     - @T8STATE@
+     - Recounted (architecture changes, "Gm2's Iq and the power at 5.0 nA"): the CM-lag term, set by CMFB_G's static error through its compression at full scale, carries the ss THD, so the lever is that error, then CM loops with gain, then a smaller Iq. Recentred in abbisa_bias only: the vbias feed XM29 1u/13u and the vref_g feed XM40 1u/10u (design note 54, three attempts).
+     - thd20k at tt, ss and ff, power at tt and every other locked row (sign-off run); the attempts' sign-off sims (design note 54).
+     - fixed for THD and power; model_thd and gm2_iq listed (design notes 54, 55; pending)
    * - T9 droop's window criterion
      - A band against the ideal input lets the static gain error in; one against the cell's own
        later value bounds droop by itself.
@@ -396,4 +396,4 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
      - low
      - The CM sense range is +-90 mV a side, and CMFB_G's block row is taken there.
      - cmfb_g_range at +-90 mV DM a side (``signoff/core.toml``).
-     - @T11STATE@
+     - open with T4 (cmfb_g_range pending)

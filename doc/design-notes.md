@@ -114,6 +114,38 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
 23. **Control-block arithmetic on .param values** (`from={10*tper}` in a meas) is not evaluated
     in ngspice's .control: power and offset write their windows in us.
 
+56. **droop 11.85 nA at ff was the load's settling; the settling then missed its own row**
+    (droop at tt, ss and ff, sign-off sims of 0704a85, extracted leaves, netlist before note 54).
+    The old window read Iod at t_h + 1 us, while the load was still 12 nA off (note 48). Fix: a
+    50 us hold; a line fitted to Iod over its last 20 us; t_s the first time after which Iod stays
+    within 0.04 nA of that line; droop over 25 us from t_s. droop_na 0.059 (tt), 0.043 (ss) and
+    0.243 nA (ff, limit 0.4). The settling time is the project row hold_settle (at most 5 us):
+    13.0, 11.8 and 9.2 us. The load settles in about 3 us, but G's CM then rises about 0.5 mV
+    between 3 and 10 us into the hold, both sides alike with G's DM flat, and the held current
+    follows it by about 0.49 nA (tt record). CMFB_G, with no DC gain, is still moving after the
+    full-scale step; no run has isolated it. Listed.
+57. **The block benches biased their leaves away from the cell's levels** (gm1, cmfb_g and cmfb_x
+    block benches at tt, ss and ff on the cell's own abbisa_bias, sign-off sims of 4b4faa2,
+    extracted leaves, netlist before note 54). Gm1's gm is 0.83-1.11 uS at vref_g and 45 mV
+    below, so gm1_gm holds; but at ff G's output conductance is 72 nS at vref_g and 242 nS at
+    vref_g - 45 mV, a gain of about 3.4 per side on G's low side, where the loads leave
+    saturation. CMFB_G's stack current summed over both pairs moved 0.14 % at +-90 mV DM a side
+    (the old row's figure), but its CM sensitivity, 40.8, 45.2 and 37.1 nS at zero DM, falls to
+    8.5, 7.1 and 11.2 nS there (-79, -84 and -70 %): each sense pair is steered to one side.
+    cmfb_g_range is now that change; it misses and is listed until CMFB_G senses linearly.
+
+58. **offset: sample 15 finds no operating point again** (offset at tt, 30 samples, the
+    tolerance run of 8ec4e44, extracted leaves). Gmin and source stepping and the transient
+    operating point stop with 'timestep too small' at node xref.src, the reference's output. The
+    same deck with the ngspice operating point alone (scratch, sample 15's draw): with the
+    reference's 1 TOhm and the recentred bias of note 54 it fails; with 1 GOhm and the bias of
+    83751bc it converges; with 1 TOhm and that bias, or 1 GOhm and the recentred bias, it fails.
+    So both the reference's higher impedance and the new bias point make that draw harder for the
+    solver. Tried on sample 15 (scratch): a nodeset of both reference pins at 0.24 V (then the
+    trouble moves to node sp), and the reference's output resistance at 100 GOhm, 10 GOhm and
+    1 GOhm; none converged. The other 29 samples give -0.056 to +0.099 nA, mean +- 3 sigma
+    -0.111 to +0.135 nA. Listed until the bias's operating point no longer hangs on nA nodes.
+
 ## Corners: G room, CM accuracy, power-down exit
 
 25. **G 85 mV at ff 70 C, loads in triode** (stb_cmfb operating point, ff mode 0, sign-off sim): the
@@ -483,7 +515,7 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     pm_loop at ss, mode 0 is 45.1 deg (48.4 on 83751bc), as gm2 rose with Iq; the stretch row
     pm_loop_fs falls to 38.4 deg at ff, mode 0. The bias block draws 16.3 nA besides iref at tt
     (15.7 before, bias block bench). The other block rows of the drawn leaves hold at tt, ss and ff
-    (gm1_gm 0.83-1.12 uS, cmfb_g_range, cmfb_x_hold, swcap_charge). The recount of Iq and power for CM loops with DC gain is in the
+    (gm1_gm 0.83-1.12 uS, cmfb_x_hold, swcap_charge, and cmfb_g_range on its earlier DM-sum figure; the CM-sensitivity figure of note 57 misses). The recount of Iq and power for CM loops with DC gain is in the
     architecture changes.
 
 ## CI time
