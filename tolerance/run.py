@@ -8,10 +8,12 @@ import re
 import signal
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from crossings.run import limit_text, load  # noqa: E402
+
 CONFIG = "tolerance/tolerance.toml"
 PROJECT = "signoff/abbisa.toml"
 OUT = "build/tolerance"
@@ -64,18 +66,6 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 
 
 # CONFIGURATION
-
-def load(path):
-    with open(ROOT / path, "rb") as handle:
-        data = tomllib.load(handle)
-    included = data.get("include", [])
-    if isinstance(included, str):
-        included = [included]
-    chain = []
-    for name in included:
-        chain += load(name)
-    return chain + [(path, data)]
-
 
 def locked_rows():
     project = load(PROJECT)
@@ -459,16 +449,6 @@ def run_name():
 
 
 # DOCUMENT
-
-def limit_text(row):
-    unit = " " + row["unit"] if row.get("unit") else ""
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts) + unit
-
 
 def status_of(entry):
     if entry.get("left_out"):
