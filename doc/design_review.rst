@@ -312,8 +312,9 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
        (a cascoded mirror's impedance), used by the fixture, the load and every block and model
        deck; each bench prints ``iref_pin_na`` from a 0 V ammeter at the pin. Every row was
        rerun, and the cell recentred on it (T8).
-     - iref_pin_na in every bench's printout (5.000-5.001 nA, sign-off run); ``make tolerance``
-       at 4.5 and 5.5 nA into the pin (``doc/tolerance.md``).
+     - iref_pin_na in every bench's printout (4.997-5.001 nA, sign-off run); ``make tolerance``
+       at 4.5 and 5.5 nA into the pin (``doc/tolerance.md``): thd_20k at ss -55.13 and
+       -58.88 dBc, power at tt 205.6 and 240.8 nW.
      - fixed
    * - T2 droop read the load's settling
      - droop took Iod at t_h + 1 us and t_h + 26 us; at ff the load was still 12 nA off at 1 us,
@@ -343,7 +344,8 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
        the plan's order. The CM errors are now printed as evidence: stb_cmfb at zero and full
        scale, func, and offset per mismatch sample.
      - stb_cmfb, func and offset prints (sign-off run); thd_20k at ss at the three samples of
-       largest G CM error (``doc/tolerance.md``).
+       largest G CM error (``doc/tolerance.md``): -30.1, -34.8 and -34.6 dBc, the case held
+       (design note 59).
      - open: the next step of the plan (pending rows cmfb_g_range, startup, tolerance misses)
    * - T5 G rests on the vss rail
      - The grounded-source core leaves G 0.05-0.09 V above vss at ff 70 C, 33 mV on the peaks at
@@ -373,8 +375,8 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
        5.0 nA thd_20k read -53.3 dBc at ss.
      - high
      - Recounted (architecture changes, "Gm2's Iq and the power at 5.0 nA"): the CM-lag term, set by CMFB_G's static error through its compression at full scale, carries the ss THD, so the lever is that error, then CM loops with gain, then a smaller Iq. Recentred in abbisa_bias only: the vbias feed XM29 1u/13u and the vref_g feed XM40 1u/10u (design note 54, three attempts).
-     - thd20k at tt, ss and ff, power at tt and every other locked row (sign-off run); the attempts' sign-off sims (design note 54).
-     - fixed for THD and power; model_thd and gm2_iq listed (design notes 54, 55; pending)
+     - thd20k at tt, ss and ff (-72.6, -57.1 and -65.2 dBc), power at tt (223.1 nW) and every other locked row (CI run on a fresh clone of e048389, extracted leaves); the attempts' sign-off sims (design note 54); the 1718.75 Hz tone at ss, -56.2 dBc (``doc/tolerance.md``).
+     - fixed for THD and power at nominal; model_thd, its planted fault, gm2_iq and THD under mismatch listed (design notes 54, 55, 59; pending)
    * - T9 droop's window criterion
      - A band against the ideal input lets the static gain error in; one against the cell's own
        later value bounds droop by itself.

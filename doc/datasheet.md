@@ -51,7 +51,7 @@ pins in this order.
 | Input source | per input | current source, at least 1 GOhm, up to 20 fF |
 | Load | outp, outn | the input stage of the next cell (its X held near vref_x by its own loop) |
 | Mode change | | any time; the held level is back within one clock period in the start-up record at tt, mode 0 (`doc/startup.png`; the node guard voids that run, as G goes below vss around power-down (design note 49), so the row has no figure) |
-| Process | | the rows are judged at tt, ss and ff (below); at the crossings of the ranges thd_20k misses at sf (-40.6 dBc), ff 1.32 V 0 C (-51.6 dBc) and ss 1.08 V 70 C (-54.7 dBc) (`doc/crossings.md`, make crossings, extracted leaves; design notes 52 and 53) |
+| Process | | the rows are judged at tt, ss and ff (below); at the crossings of the ranges thd_20k misses at sf (-40.6 dBc), ff 1.32 V 0 C (-51.6 dBc) and ss 1.08 V 70 C (-54.7 dBc) (`doc/crossings.md`, make crossings, extracted leaves; design notes 52 and 53; that run predates the 5.0 nA reference at the pin and the recentred bias, and is not repeated) |
 | Power-down | pd = 1 | every branch off except the reference; the core stays in its resting state until the bias is back after pd falls (about 0.4 ms in mode 0 by design) |
 
 The benches drive clk through 10 kOhm with 5 ns edges, and feed each input from a current source

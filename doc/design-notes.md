@@ -518,6 +518,17 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     (gm1_gm 0.83-1.12 uS, cmfb_x_hold, swcap_charge, and cmfb_g_range on its earlier DM-sum figure; the CM-sensitivity figure of note 57 misses). The recount of Iq and power for CM loops with DC gain is in the
     architecture changes.
 
+59. **thd20k at ss fails under mismatch** (make tolerance on e048389, `doc/tolerance.md`,
+    extracted leaves). The three offset samples whose G common mode lies furthest from vref_g at
+    tt (seeds 2, 9 and 13: -21.9, +16.4 and -12.7 mV) give -30.1, -34.8 and -34.6 dBc at ss; of
+    seeds 1 to 13 only seed 7 meets the row (-63.0 dBc), seed 3 is voided by the node guard (inp
+    below vss, G 15 mV above vss) and seeds 4 and 8 stop in ngspice. The errors are the loop's
+    whole static error, not the sense pairs' own offset (1.6 mV, architecture changes): the vbias
+    reference, its feed and the fixed loads meet CMFB_G's ~150 nS a side. With the error, cm_quad
+    and the CM-lag HD3 of note 54 grow, about 1 uV/nA² a millivolt. The nominal cell keeps the
+    row at 4.5 nA (-55.13 dBc), 5.5 nA (-58.88 dBc) and at 1718.75 Hz (-56.24 dBc). Not mended
+    here: the CM loops with DC gain are the plan's next step. Listed.
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
