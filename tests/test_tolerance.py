@@ -2,6 +2,7 @@
 output in tests/cases/tolerance/, and of its configuration against signoff/abbisa.toml."""
 import importlib.util
 import math
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -100,6 +101,16 @@ def test_broken_offset_run_is_reported():
     text = "; ".join(offset["problems"])
     assert "gave the offset row no value" in text
     assert "seed 3: gcm_err0_mv printed 0 times" in text
+
+
+def test_sample_whose_transient_stopped_is_not_picked(tmp_path):
+    shutil.copytree(CASES / "offset_clean", tmp_path / "offset")
+    log = tmp_path / "offset" / "spec" / "offset" / "tt_sample_3" / "run.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 0.000275\n"
+                   "run simulation(s) aborted\n" + log.read_text())
+    offset = run.read_offset(str(tmp_path / "offset"), None, run.locked_rows())
+    assert [sample["seed"] for sample in run.pick(offset["samples"])] == [2, 1, 4]
+    assert "seed 3: the transient stopped early" in "; ".join(offset["problems"])
 
 
 def test_missing_offset_run_is_reported(tmp_path):

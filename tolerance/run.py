@@ -132,6 +132,18 @@ def printed(text, name):
     return value
 
 
+def stopped(log):
+    """The line where ngspice gave up on the analysis, or "".
+
+    An aborted transient still runs the control block, and its measures keep old values, so a
+    figure printed after such a line is not the sample's.
+    """
+    for line in log.splitlines():
+        if re.search(r"(?i)timestep too small|simulation\(s\) aborted", line):
+            return line.strip()
+    return ""
+
+
 def parameter(deck, name):
     """The last .param value of name in a deck, as ngspice takes it."""
     values = re.findall(rf"(?im)^\.param\b.*?\b{re.escape(name)}\s*=\s*(\S+)", deck)
@@ -294,6 +306,9 @@ def read_offset(out, config, rows):
             if f"mos_{OFFSET_CORNER}_mismatch" not in sections:
                 raise ValueError(f"the deck has no mos_{OFFSET_CORNER}_mismatch section")
             log = (path.parent / "run.log").read_text(errors="replace")
+            stop = stopped(log)
+            if stop:
+                raise ValueError(f"the transient stopped early ({stop})")
             sample["value"] = printed(log, PICK_FIGURE)
         except (OSError, ValueError) as error:
             sample["problem"] = str(error)
