@@ -325,7 +325,7 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
        over 25 us from t_s. The settling time is its own project row, hold_settle (at most
        5 us, every corner), so that what the old window saw stays in sight.
      - droop at ff (the locked row) and hold_settle at tt, ss and ff (sign-off run).
-     - fixed for droop (met at ff); open for hold_settle (9-13 us: G's CM still moving after the load settles, design note 56; pending)
+     - fixed for droop (met at ff); open for hold_settle (6.9-10.9 us in the CI run of e048389: G's CM still moving after the load settles, design note 56; pending)
    * - T3 block benches away from the cell's levels
      - Gm1's bench held G at 0.3 V and CMFB_G's put G's CM at 0.3 V; the cell has G near 0.1 V at
        ff. cmfb_g_range summed two pairs whose changes cancel by symmetry (0.13 %).
