@@ -139,3 +139,80 @@ missed at tt, where the model's CM-lag and tracking terms cancel and the transis
   then a smaller Iq with S1's drive at ss mended. Smaller fixed sinks at X once CMFB_X has gain
   (2 x 5 nA) would pay for the gain stages' 12 nW. A smaller CH only reduces the tracking term,
   which lies near -72 dBc.
+
+## Room on G: the Gm2 core and the power-down state
+
+G is Gm2's gate and Gm1's output. Gm1's NMOS loads (fixed on vbias, moved on vbn) need about
+4 UT on G to stay saturated: 94 mV at 0 C, 118 mV at 70 C. The grounded-source 0.15u/8u core
+puts G at the core's VGS, and at full scale the low side falls further. At ff 1.32 V 0 C it came
+to 33 mV on the peaks, and the fifth harmonic led (design note 53). In power-down G is clamped
+onto vss, and every edge or decay that reaches it takes it below vss (design notes 44, 49).
+
+### The core: series stacks of short lv NMOS
+
+The specification's Gm1 is a weak-inversion PMOS pair, so G and X stay low and the core stays
+NMOS; a PMOS core would put G and X near vdd (review T10). Two ways give G room:
+
+- A raised common source. The follower of design note 25 lagged the class-AB core's total current
+  (crossover ~85 kHz) and cost 7-13 dB of THD. A lag-free source would have to hold its node
+  against a current that grows with |signal|, well above the loop's 0.4-0.9 MHz crossover, and
+  its bias would come out of the 250 nW.
+- Series stacks of short devices. In this kit the halo raises the threshold of a short lv NMOS
+  (design note 10), and a stack of N devices of W/0.13u with tied gates conducts like one device
+  of W/(N x 0.13u) with that higher threshold. The stack keeps the drain's effect on the current
+  on its top device.
+
+A DC sweep of single devices and stacks (scratch, drain at 0.3 V, VGS read at the currents of one
+core device at Iq = 28 nA: 14 nA at zero signal, 4.4 and 44 nA on the two sides at full scale;
+the drain effect is I(VD = 0.8 V) / I(VD = 0.3 V) at 14 nA):
+
+| Device | ff 70 C: VGS at 4.4 / 14 nA | ff 0 C: 4.4 nA | ss 0 C: 14 / 44 nA | tt: gm/ID at 44 nA (ideal ~30 /V) | Drain effect |
+|---|---|---|---|---|---|
+| 0.15u/8u (built) | 53 / 111 mV | 115 mV | 306 / 372 mV | 13.6 /V | 1.07 |
+| 2 x 0.15u/0.13u | 176 / 224 mV | 254 mV | 469 / 505 mV | 26.0 /V | 1.18 |
+| 4 x 1.2u/0.13u | 167 / 216 mV | 249 mV | 421 / 457 mV | 26.6 /V | 1.11 |
+| 8 x 0.6u/0.13u | 230 / 280 mV | 302 mV | 477 / 516 mV | 24.0 /V | 1.05 |
+| **8 x 1.2u/0.13u** | **198 / 248 mV** | **275 mV** | **445 / 481 mV** | **25.8 /V** | **1.05** |
+
+- Chosen: each core device a stack of eight 1.2u/0.13u. G's low side at full scale is 198 mV at
+  ff 70 C and 275 mV at ff 0 C, against 118 and 94 mV of 4 UT. Its high side at ss 0 C is 481 mV:
+  CMFB_G's PMOS sense pairs (W/L 2) ran with G at 0.46-0.53 V at ss when the follower lifted G
+  (design note 37), and Gm1's pair keeps about 0.2 V of VSD there. Its gate area (1.25 um²) is the
+  built device's (1.2 um²), so its threshold mismatch and its load on G stay about as they are,
+  and its drain effect is the least of the candidates.
+- The stack is much nearer weak inversion at the peaks than the built device: gm/ID at 44 nA is
+  25.8 /V at tt against 13.6 /V, so the sinh law holds over the whole swing.
+- At VGS = 0 the stack carries 0.05 nA at ff 70 C (scratch), against 1.2 nA for the built device.
+- The vref_g replica in abbisa_bias follows the core: it becomes a series stack of the same
+  1.2u/0.13u devices (six core stacks in series, 48 devices, or fewer with the feed set to match),
+  so that G's common mode tracks what the core needs over the corners. Iq is set again at the
+  block bench (gm2_iq) and in the cell. Gm1's fixed loads, trimmed to G's old level, are
+  re-centred by the vbias feed (XM29) if CMFB_G's static error moves with the higher G.
+
+### The power-down state
+
+In power-down every current source is off, and a gate can only be held by a device to a rail or
+at a level set by leakage. R5 allows no floating gate and no branch that draws more than leakage.
+The guard (inp, inn, X, G within 0..vdd) is kept as it is. So the guarded nodes rest inside the
+rails, held by devices that carry only leakage, and Gm2 is cut from its supply so that its core
+draws nothing whatever G's level:
+
+| Part | Where | Power-down (pdi or pd high) | Powered |
+|---|---|---|---|
+| header | abbisa_gm2: one PMOS between vdd and the mirrors' sources, gate pdi | off: the mirrors take nothing | on, a few uV at the core's 0.1 uA |
+| footer | abbisa_gm2: one NMOS between the core stacks' common source and vss, gate NOT pdi (a local inverter) | off: the core's output devices sink nothing from X | on, under 1 mV in mode 1 |
+| G park | abbisa_gm1: one minimum NMOS per side from vdd to G, gate pd (replaces the clamp to vss) | G rests one NMOS VGS (with body effect) below vdd, carrying the leakage of Gm1's loads | off, VGS = -G |
+| X park | abbisa_gm2: one minimum NMOS per side from vdd to X, gate pdi | X, H and the inputs (joined in the sampling state) rest about one VGS below vdd | off, VGS = -X |
+
+- Order. pd rises and pdi with it: the header and footer cut Gm2, and both parks pull G and X up,
+  away from vss, while the bias gates fall. pd falls: G's park lets go, and as the bias returns
+  Gm1 and CMFB_G bring G to vref_g with Gm2 still off. pdi falls when the bias is ready (the timer
+  of the power-down exit): the header and footer turn Gm2 on with G already at its level, and X's
+  park lets go.
+- The cost is the loads' leakage at the parked level: Gm1's loads carry 0.7 nA a side at VGS = 0
+  and VDS = 0.7 V at tt, 0.04 nA at ss and 12.5 nA at ff 70 C (scratch DC), about 25 nA in all at
+  ff 70 C, where the power-down current is 25.9 nA today (make supply). The supply table gives the
+  power-down rows with this.
+- In the powered state each park device holds its gate at vss and its source at G or X: its
+  off current adds to the leakage at G that the clamp to vss already had (a minimum NMOS, 0.17 nA
+  at VGS = 0, ff 70 C; here VGS is negative).
