@@ -174,7 +174,7 @@ the drain effect is I(VD = 0.8 V) / I(VD = 0.3 V) at 14 nA):
 | 8 x 0.6u/0.13u | 230 / 280 mV | 302 mV | 477 / 516 mV | 24.0 /V | 1.05 |
 | **8 x 1.2u/0.13u** | **198 / 248 mV** | **275 mV** | **445 / 481 mV** | **25.8 /V** | **1.05** |
 
-- Chosen: each core device a stack of eight 1.2u/0.13u. G's low side at full scale is 198 mV at
+- Chosen: each core device a stack of 1.2u/0.13u devices, eight (or four, if the headroom at ss in mode 1 asks for it). G's low side at full scale is 198 mV at
   ff 70 C and 275 mV at ff 0 C, against 118 and 94 mV of 4 UT. Its high side at ss 0 C is 481 mV:
   CMFB_G's PMOS sense pairs (W/L 2) ran with G at 0.46-0.53 V at ss when the follower lifted G
   (design note 37), and Gm1's pair keeps about 0.2 V of VSD there. Its gate area (1.25 um²) is the
@@ -193,26 +193,47 @@ the drain effect is I(VD = 0.8 V) / I(VD = 0.3 V) at 14 nA):
 
 In power-down every current source is off, and a gate can only be held by a device to a rail or
 at a level set by leakage. R5 allows no floating gate and no branch that draws more than leakage.
-The guard (inp, inn, X, G within 0..vdd) is kept as it is. So the guarded nodes rest inside the
-rails, held by devices that carry only leakage, and Gm2 is cut from its supply so that its core
-draws nothing whatever G's level:
+The guard (inp, inn, X, G within 0..vdd) is kept as it is. So G rests inside the rails, held by a
+device that carries only leakage, and Gm2 is cut so that its core draws nothing whatever G's
+level:
 
-| Part | Where | Power-down (pdi or pd high) | Powered |
+| Part | Where | Power-down | Powered |
 |---|---|---|---|
-| header | abbisa_gm2: one PMOS between vdd and the mirrors' sources, gate pdi | off: the mirrors take nothing | on, a few uV at the core's 0.1 uA |
-| footer | abbisa_gm2: one NMOS between the core stacks' common source and vss, gate NOT pdi (a local inverter) | off: the core's output devices sink nothing from X | on, under 1 mV in mode 1 |
-| G park | abbisa_gm1: one minimum NMOS per side from vdd to G, gate pd (replaces the clamp to vss) | G rests one NMOS VGS (with body effect) below vdd, carrying the leakage of Gm1's loads | off, VGS = -G |
-| X park | abbisa_gm2: one minimum NMOS per side from vdd to X, gate pdi | X, H and the inputs (joined in the sampling state) rest about one VGS below vdd | off, VGS = -X |
+| footer | abbisa_gm2: one NMOS between the core stacks' common source and vss, gate pdib (a local inverter of pdi) | off: the core sinks nothing from X or from its mirrors | on, its drop stated with its size |
+| mirror pull-ups | abbisa_gm2: one PMOS a side from vdd to the mirror gates, gate pdib | the mirror gates rest at vdd, so no mirror output dumps current into X when Gm2 restarts | off |
+| G park | abbisa_gm1: one NMOS a side from vdd to G, gate pd, replacing the clamp to vss; long enough that G rises more slowly than pdi's edge | G rests about one NMOS VGS (with body effect) below vdd, carrying the leakage of Gm1's loads | off, VGS = -G |
+| G join | abbisa_swcap: one minimum NMOS between gp and gn, gate pdi (the switch leaf's pd port) | G's DM is held at zero while the bias returns, so that Gm1's offset times its gain cannot take one G to a rail | off, VGS = -G |
 
-- Order. pd rises and pdi with it: the header and footer cut Gm2, and both parks pull G and X up,
-  away from vss, while the bias gates fall. pd falls: G's park lets go, and as the bias returns
-  Gm1 and CMFB_G bring G to vref_g with Gm2 still off. pdi falls when the bias is ready (the timer
-  of the power-down exit): the header and footer turn Gm2 on with G already at its level, and X's
-  park lets go.
-- The cost is the loads' leakage at the parked level: Gm1's loads carry 0.7 nA a side at VGS = 0
-  and VDS = 0.7 V at tt, 0.04 nA at ss and 12.5 nA at ff 70 C (scratch DC), about 25 nA in all at
-  ff 70 C, where the power-down current is 25.9 nA today (make supply). The supply table gives the
-  power-down rows with this.
-- In the powered state each park device holds its gate at vss and its source at G or X: its
-  off current adds to the leakage at G that the clamp to vss already had (a minimum NMOS, 0.17 nA
-  at VGS = 0, ff 70 C; here VGS is negative).
+X is not parked. In power-down the cell rests in its sampling state, so X, H and the inputs are
+joined through S1, S2 and the S4 twin, and they settle between the X sinks' leakage and the CM
+pair's. If a run shows X within millivolts of vss, a park on X is the next step.
+
+- Entry. pd rises and pdi follows within a few gate delays. The footer cuts Gm2 at pdi, and the
+  G park, slower than pdi's edge, pulls G up, away from vss, while the bias gates fall.
+- Exit. pd falls and G's park lets go. While the bias returns (the ready timer, about 0.4 ms in
+  mode 0) Gm2 stays cut, G's two sides stay joined, and CMFB_G brings G's common mode from the
+  park level down to vref_g as Gm1's loads come back. CMFB_X brings X to vref_x, and H, which
+  follows X, couples G upwards, away from vss. When pdi falls, the footer turns Gm2 on with G at
+  vref_g and the mirror gates free, G's join opens and the clock starts.
+- The cost is the leakage of Gm1's loads at the parked level: 0.7 nA a side at VGS = 0 and
+  VDS = 0.7 V at tt, 0.04 nA at ss and 12.5 nA at ff 70 C (scratch DC), about 25 nA in all at
+  ff 70 C, where the power-down current is 25.9 nA today (make supply). A footer under Gm1's
+  loads would remove it and is not built. The supply table gives the power-down rows per corner.
+- Powered, the park and join devices hold their gates at vss with their sources at G, so their
+  off current is far below the 0.17 nA of the minimum clamp to vss that they replace.
+
+### Review of the change
+
+One review by reading (the specification and this plan) found, most severe first:
+
+| Finding | Severity | Taken up |
+|---|---|---|
+| With Gm2 cut and X parked high during the exit, Gm1 runs open-loop: its offset times its gain takes one G to vss, and X's fall couples through CH onto G | high | X is not parked; G's two sides are joined on pdi while the bias returns, and G's park lets go on pd |
+| CMFB_G's PMOS sense tails lose headroom at ss 1.08 V 0 C with G higher, worst in mode 1, where vref_g and Iq follow the mode | high | Every PMOS VSD of Gm1 and CMFB_G is read at ss 0 C at full scale in both modes; the stack count (4 or 8) and wider sense pairs (lower VSG) are the levers; thd200k and stb_cmfb at ss in mode 1 |
+| The G park acts before the footer at the pd entry | medium | The park is made slower than pdi's edge |
+| Gm2's mirror gates float while it is cut | medium | Mirror pull-ups on pdib |
+| Power-down current about doubles at ff 70 C | medium | Reported per corner in the supply table; a footer under Gm1's loads is not built |
+| Replica tracking and the threshold mismatch of short devices | medium | The replica is a stack of the core's own devices; Gm2's Iq under mismatch is read from the offset bench's samples |
+| G's room shrinks if Iq is cut later | low | The G room row holds whatever Iq is chosen |
+| The stack's internal nodes and the footer's drop | low | stb in both modes at every corner; the footer's size and drop stated |
+| Omissions: the drawn stacks, mode 1 figures, pd entry during hold | low | The leaves are redrawn; mode 1 runs; startup as the bench defines it |
