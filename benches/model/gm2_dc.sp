@@ -26,7 +26,7 @@ Exn xn 0 vref_x 0 1
 * CM pair off
 Vbx vbx 0 {vdd}
 
-Xdut vdd vss gp gn xp xn vbx vbias abbisa_gm2
+Xdut vdd vss gp gn xp xn vbx vbias 0 abbisa_gm2
 
 .control
 set num_threads=1
