@@ -1,7 +1,7 @@
 Abbisa startup: both CM loops and the held level after a supply ramp, a power-down exit and a mode flip
 * Hand-written bench, both modes (mode from the row's 'at'). 20 kHz clock throughout; +20 nA / -20 nA
 * DC input (from 0.1 ms), so the held Iod is -40 nA. Events: vdd ramps 0 -> vdd in 10 us from t = 0; pd is 1 from
-* 1.0 ms to 1.2 ms (exit at 1.2 ms, F6: nodes start from the pd clamps); mode flips at 2.2 ms; end 3.2 ms.
+* 1.0 ms to 1.2 ms (exit at 1.2 ms, F6: nodes start from their power-down levels); mode flips at 2.2 ms; end 3.2 ms.
 * Record startup.dat: time, clock pin, Iod, Iin, and the two CM errors, gcm = CM(G) - vref_g and
 * xcm = CM(X) - vref_x. measure.settle prints settle_us, the worst time after an event until both
 * CM errors stay within +-10 mV and the held Iod within 1% of -40 nA; none if never.
@@ -32,6 +32,7 @@ Iinp 0 sp PWL(0 0 100u 0 110u 20n)
 Iinn 0 sn PWL(0 0 100u 0 110u -20n)
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v.xref.vpin#branch
 + v(xip.vref_g) v(xip.vref_x) vamp#branch vamn#branch vinp#branch vinn#branch
++ v(pdp) v(xip.pdi) v(xip.xcore.hp) v(xip.xcore.hn)
 * Step capped at 200 ns: at tt the record matched the 50 ns run within 0.001 nA and 2 uV (CM),
 * in 397 s instead of 644 s.
 .tran 50n 3.201m 0 200n
@@ -48,5 +49,7 @@ let xcm = (v(xip.xcore.xp) + v(xip.xcore.xn))/2 - v(xip.vref_x)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vclk iod iin gcm xcm
+* guarded and parked nodes, for the figure and the rail distances around power-down
+wrdata startup_nodes.dat v(vdd) v(pdp) v(xip.pdi) v(xip.gp) v(xip.gn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.xcore.hp) v(xip.xcore.hn) v(inp) v(inn)
 .endc
 .end

@@ -27,7 +27,7 @@ Iinp 0 sp 0
 Iinn 0 sn 0
 
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v(period) v.xref.vpin#branch
-+ vdd#branch
++ vdd#branch v(xip.xcore.hp) v(xip.xcore.hn)
 * Step capped at 200 ns, as in the power bench.
 .tran 20n {6*tper} 0 200n
 .control
@@ -45,5 +45,10 @@ let idd_na = -s_idd*1e9
 let power_nw = s_vdd*idd_na
 echo "idd_na = $&idd_na"
 echo "power_nw = $&power_nw"
+
+* guarded nodes at rest, for the power-down figure
+set wr_singlescale
+set wr_vecnames
+wrdata supply_nodes.dat v(vdd) v(xip.gp) v(xip.gn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.xcore.hp) v(xip.xcore.hn) v(inp) v(inn)
 .endc
 .end

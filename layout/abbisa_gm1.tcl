@@ -6,7 +6,7 @@ set gm1_size {
     fixed {w 3    l 4    units 3}
     trim  {w 1    l 5    units 1}
     moved {w 2    l 4    units 2}
-    clamp {w 0.15 l 0.13 units 1}
+    park  {w 0.15 l 10   units 1}
 }
 
 # PITCHES
@@ -15,7 +15,6 @@ set gm1_edge 0.55       ;# row ring to the nearest track
 set gm1_bus 0.3         ;# Metal3 track width
 set gm1_stub 0.2        ;# Metal2 drop from a terminal to its track
 set gm1_wellgap 2.0     ;# between the tail's and the pair's rings (wells on vdd and t)
-set gm1_clampgap 0.6    ;# clamp ring to the moved row's ring: their contacts would not align
 
 # DEVICE CELLS
 proc gm1_snap {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -114,19 +113,12 @@ proc gm1_dummy {name} {
     rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yr
 }
 
-# A minimum device drawn with all its vias breaks Via1, Metal1 and Metal2 spacing and
-# area rules, so the clamp cell has Via1 on its drain only: its source is tied on Metal1,
-# its drain Metal1 is lengthened away from the gate, and the gate gets its own Via1 off
-# the contact (the ring is 0.2 um further out for it).
-proc gm1_clamp_fix {name} {
-    set s [expr {$::gm1_at($name,flipy) ? -1 : 1}]
-    lassign $::gm1_at($name,D) x y
-    rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y - $s * 0.3}]
-    lassign $::gm1_at($name,G) x y
-    set yv [expr {$y + $s * 0.3}]
-    rect metal1 [expr {$x - 0.19}] $y [expr {$x + 0.19}] $yv
-    via via1 $x $yv
-    set ::gm1_at($name,G) [list $x $yv]
+# The generator's Metal1 over a source or drain contact of a 0.15 um device is under the
+# minimum area (M1.d): it is lengthened away from the gate contact.
+proc gm1_m1pad {name t} {
+    lassign $::gm1_at($name,$t) x y
+    set s [expr {$::gm1_at($name,flipy) ? 1 : -1}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y - $s * 0.105}] [expr {$x + 0.15}] [expr {$y + $s * 0.215}]
 }
 
 proc gm1_track {y x1 x2} {
@@ -152,7 +144,7 @@ proc gm1_rail {y x1 x2} {
 
 # CELL
 proc gm1_draw {} {
-    global gm1_cell gm1_track gm1_edge gm1_bus gm1_stub gm1_wellgap gm1_clampgap gm1_row_right
+    global gm1_cell gm1_track gm1_edge gm1_bus gm1_stub gm1_wellgap gm1_row_right
 
     set wft [expr {max([gm1_unitw fixed], [gm1_unitw trim])}]
     gm1_unit tail  sg13_lv_pmos
@@ -160,7 +152,9 @@ proc gm1_draw {} {
     gm1_unit fixed sg13_lv_nmos {} $wft
     gm1_unit trim  sg13_lv_nmos {} $wft
     gm1_unit moved sg13_lv_nmos
-    gm1_unit clamp sg13_lv_nmos {set_y_to_guard 0.7 viagate 0 viasrc 0}
+    # a 0.15 um device's gate contact 0.35 um out, or its Metal1 comes within 0.18 um of
+    # the source and drain pads (M1.b)
+    gm1_unit park sg13_lv_nmos {gate_to_polycont 0.35}
 
     set T $gm1_track
     set E $gm1_edge
@@ -178,24 +172,26 @@ proc gm1_draw {} {
     set mv2 {{moved mv2_d0 1} {moved xm7b 1} {moved xm11b 1} {moved xm10b 0} {moved xm6b 0} {moved mv2_d5 0}}
 
     set xrow 0.0
-    set xclamp [expr {$gm1_cell(clamp,hw)}]
+    set mvw [expr {6 * $gm1_cell(moved,hw)}]
 
     # ROWS, BOTTOM UP
+    # G parks XM8 (gp) and XM9 (gn) in a row of their own under the moved loads, mirrored,
+    # gates up; their drains on vdd and sources on G leave downwards
     set yvss 0.3
-    set ypd [expr {$yvss + 0.85}]
+    set yvddp [expr {$yvss + 0.85}]
+    set ygnp [expr {$yvddp + $T}]
+    set ygpp [expr {$ygnp + $T}]
+    set ypark [expr {$ygpp + $E}]
+    set xpark [gm1_snap [expr {$xrow + $mvw - 2 * $gm1_cell(park,hw)}]]
+    set ytop [gm1_row {{park xm8 0} {park xm9 1}} $xpark $ypark 0]
+    set xpark_r $gm1_row_right
+    set ypd [expr {$ytop + $E}]
     set yvbn5 [expr {$ypd + $T}]
 
-    # lower moved row, gates down; the pd clamps at its ends
+    # lower moved row, gates down
     set ymv2 [expr {$yvbn5 + $E}]
     set ytop [gm1_row $mv2 $xrow $ymv2 1]
     set xmv_r $gm1_row_right
-    set yc [expr {($ymv2 + $ytop) / 2.0}]
-    gm1_put clamp xm8 [expr {$xrow - $gm1_clampgap - $xclamp}] $yc 0 1
-    gm1_put clamp xm9 [expr {$xmv_r + $gm1_clampgap + $xclamp}] $yc 1 1
-    gm1_clamp_fix xm8
-    gm1_clamp_fix xm9
-    rect metal1 [expr {$xrow - $gm1_clampgap}] [expr {$yc - 0.1}] $xrow [expr {$yc + 0.1}]
-    rect metal1 $xmv_r [expr {$yc - 0.1}] [expr {$xmv_r + $gm1_clampgap}] [expr {$yc + 0.1}]
 
     set ym2 [expr {$ytop + $E}]
     set ym1 [expr {$ym2 + $T}]
@@ -222,10 +218,11 @@ proc gm1_draw {} {
     set ygp1 [expr {$ygn1 + $T}]
     set yt1 [expr {$ygp1 + $T}]
 
-    # G spines right of every load row, the vbn spine left of the clamps
-    set xgn [gm1_snap [expr {max($xft_r, $xmv_r + $gm1_clampgap + 2 * $xclamp) + 0.96}]]
+    # G spines right of every load row, the vbn and vdd spines left of the rows
+    set xgn [gm1_snap [expr {max($xft_r, $xmv_r, $xpark_r) + 0.96}]]
     set xgp [expr {$xgn + $T}]
-    set xvbn [gm1_snap [expr {$xrow - $gm1_clampgap - 2 * $xclamp - 0.9}]]
+    set xvbn [gm1_snap [expr {min($xrow, $xpark) - 0.9}]]
+
 
     # pair XM2 (A), XM3 (B) in ABBA with end dummies, well on t, at the right edge;
     # tail XM1 as three units, well on vdd, beside it
@@ -233,7 +230,9 @@ proc gm1_draw {} {
     set tw [expr {2 * $gm1_cell(tail,hw)}]
     set xpair [gm1_snap [expr {$xgp + 0.7 - 6 * $pw}]]
     set xtail [expr {$xpair - $gm1_wellgap - 3 * $tw}]
-    set xleft [gm1_snap [expr {min($xtail, $xvbn) - 0.6}]]
+    # the vdd spine left of everything, on the rail's first via
+    set xvddp [gm1_snap [expr {min($xtail, $xvbn) - $T}]]
+    set xleft [expr {$xvddp - 0.5}]
     set xright [gm1_snap [expr {$xpair + 6 * $pw + 0.6}]]
 
     set yband [expr {$yt1 + $E}]
@@ -249,7 +248,7 @@ proc gm1_draw {} {
     foreach d {mv2_d0 mv2_d5 mv1_d0 mv1_d5 ft2_d0 ft2_d5 ft1_d0 ft1_d5 pair_d0 pair_d5} {
         gm1_dummy $d
     }
-    foreach d {xm7a xm7b xm11a xm11b xm8 xm9 xm12 xm13 xm4a xm4b xm4c xm5a xm5b xm5c
+    foreach d {xm7a xm7b xm11a xm11b xm12 xm13 xm4a xm4b xm4c xm5a xm5b xm5c
                xm2a xm2b xm3a xm3b xm1a xm1b xm1c} {
         gm1_tie $d S
     }
@@ -257,6 +256,9 @@ proc gm1_draw {} {
     # vss: the load rows' ring sides carried through the channels to the rail
     rect metal1 [expr {$xrow - 0.08}] $yvss [expr {$xrow + 0.08}] $yft1
     rect metal1 [expr {$xmv_r - 0.08}] $yvss [expr {$xmv_r + 0.08}] $yft2
+    foreach x [list $xpark $xpark_r] {
+        rect metal1 [expr {$x - 0.08}] $yvss [expr {$x + 0.08}] $ypark
+    }
     rect metal1 [expr {$xft_r - 0.08}] $yft2 [expr {$xft_r + 0.08}] $yft1
     gm1_rail $yvss $xleft $xright
 
@@ -266,13 +268,23 @@ proc gm1_draw {} {
     }
     gm1_rail $yvdd $xleft $xright
 
+    # CHANNEL UNDER THE PARKS: vdd, gn, gp
+    foreach name {xm8 xm9} {
+        foreach t {D S} { gm1_m1pad $name $t }
+    }
+    gm1_net $yvddp {xm8 D xm9 D} [list $xvddp]
+    gm1_net $ygnp {xm9 S} [list $xgn]
+    gm1_net $ygpp {xm8 S} [list $xgp]
+    via via2 $xvddp $yvddp
+    wire metal2 $gm1_stub $xvddp $yvddp $xvddp $yvdd
+
     # CHANNEL UNDER THE LOWER MOVED ROW: vbn, pd
     gm1_net $yvbn5 {xm7b G xm11b G xm10b G xm6b G} [list $xleft]
     gm1_net $ypd {xm8 G xm9 G} [list $xleft]
 
     # CHANNEL BETWEEN THE MOVED ROWS: gp, gn, m1, m2
-    gm1_net $ygpm {xm6a D xm6b D xm8 D} [list $xgp]
-    gm1_net $ygnm {xm10a D xm10b D xm9 D} [list $xgn]
+    gm1_net $ygpm {xm6a D xm6b D} [list $xgp]
+    gm1_net $ygnm {xm10a D xm10b D} [list $xgn]
     gm1_net $ym1 {xm6a S xm7b D xm6b S xm7a D}
     gm1_net $ym2 {xm10a S xm11b D xm10b S xm11a D}
 
@@ -289,10 +301,10 @@ proc gm1_draw {} {
     # CHANNEL UNDER THE BAND: t, gp, gn
     gm1_net $ygp1 {xm4a D xm12 D xm2a D xm2b D} [list $xright $xgp]
     gm1_net $ygn1 {xm5a D xm5b D xm3a D xm3b D} [list $xright $xgn]
-    foreach y [list $ygpm $ygp3 $ygp1] { via via2 $xgp $y }
-    foreach y [list $ygnm $ygn3 $ygn1] { via via2 $xgn $y }
-    wire metal2 $gm1_stub $xgp $ygpm $xgp $ygp1
-    wire metal2 $gm1_stub $xgn $ygnm $xgn $ygn1
+    foreach y [list $ygpp $ygpm $ygp3 $ygp1] { via via2 $xgp $y }
+    foreach y [list $ygnp $ygnm $ygn3 $ygn1] { via via2 $xgn $y }
+    wire metal2 $gm1_stub $xgp $ygpp $xgp $ygp1
+    wire metal2 $gm1_stub $xgn $ygnp $xgn $ygn1
 
     gm1_net $yt1 {xm1a D xm1b D xm1c D} [list $xpair]
     # t onto the corner of the pair's ring, which ties its well

@@ -259,6 +259,32 @@ wire metal2 0.2 0 $y_pd_gate 0 [expr {$y_pd_via - 0.05}]
 swcap_stack 1 0 $y_pd_via via2 via3
 wire metal4 0.3 0 $y_pd_via 0 [expr {$y_bottom + 0.15}]
 
+# G JOIN
+# XM13 on the axis between the Rz pair and the pd twin, gate up onto the pd stack; each
+# terminal goes out on Metal3 to a Metal5 tab off the inner edge of its own CH bottom plate,
+# drawn like the outer G tab, so that G+ and G- see the same wiring
+set y_join 4.1
+set y_jtrack 3.0
+set d_jtap [expr {$d_ch - $ch_half - 0.4}]
+place swcap_switch xm13 0 $y_join
+set join_sd [expr {$y_join + $sd(swcap_switch)}]
+set ring_in [expr {$d_rz - $ring(swcap_rz)}]
+wire metal2 0.2 0 [expr {$y_join + $gate(swcap_switch)}] 0 $y_pd_via
+foreach side {-1 1} {
+    swcap_pad_metal1 [swcap_x $side $pad(swcap_switch)] $join_sd 1 \
+        [expr {$y_join - [lindex $sw_box 3] + 0.54}]
+    swcap_rect metal1 $side [expr {$ring(swcap_switch) - 0.16}] [expr {$y_join - 0.1}] \
+        $ring_in [expr {$y_join + 0.1}]
+    swcap_riser $side $pad(swcap_switch) $join_sd [expr {$y_jtrack - 0.05}]
+    swcap_cut via2 $side $pad(swcap_switch) $y_jtrack
+    swcap_track $side $pad(swcap_switch) $d_jtap $y_jtrack
+    swcap_rect metal3 $side [expr {$d_jtap - 0.21}] [expr {$y_jtrack - 0.21}] \
+        [expr {$d_jtap + 0.21}] [expr {$y_jtrack + 0.21}]
+    swcap_stack $side $d_jtap $y_jtrack via3 via4
+    swcap_rect metal5 $side [expr {$d_ch - $ch_half - 0.7}] [expr {$y_jtrack - 0.5}] \
+        [expr {$d_ch - $ch_half + 0.3}] [expr {$y_jtrack + 0.5}]
+}
+
 # CLOCK TRACKS
 wire metal2 0.2 0 [expr {$y_sw + $gate(swcap_switch)}] 0 [expr {$y_phi2 + 0.05}]
 swcap_cut via2 1 0 $y_phi2

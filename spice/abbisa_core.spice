@@ -5,7 +5,7 @@
 .subckt abbisa_core vdd vss inp inn outp outn phi1 phi1e phi2 vbp vbias vbr vref_g vref_x
 + gp gn gp2 gn2 vbn vbn2 vbx vbx2 pd pdi
 Xgm1 vdd vss hp hn gp gn vbp vbias vbn2 pd abbisa_gm1
-Xgm2 vdd vss gp2 gn2 xp xn vbx2 vbias pdi abbisa_gm2
+Xgm2 vdd vss gp2 gn2 xp xn vbx2 vbias pd abbisa_gm2
 Xcmg vdd vss gp gn vref_g vbp vbn abbisa_cmfb_g
 Xcmx vdd vss xp xn vref_x vbp vbx phi2 abbisa_cmfb_x
 Xsw vss inp inn xp xn hp hn gp gn outp outn phi1 phi1e phi2 vbr pdi abbisa_swcap

@@ -4,7 +4,7 @@
 * ~20% from VDS = VGS to the X level (~50% at ff 70 C, where VGS ~ 0.05 V); W ratios miss by up to 30%,
 * L ratios by several times. So two cascodes hold the root's units at one VDS, the vbias reference is
 * one unit with its drain at the X level, and ratios are series stacks or PMOS (L-scaled within 4%).
-* vref_g: six Gm2 core stacks (48 devices of 1.2u/0.13u) in series at ~Iu/2.5.
+* vref_g: 6 Gm2 core devices (w=0.15u l=8u) in series at ~Iu/2.5: the core, drain at X, takes ~14 nA at tt.
 * vbr: 6 Rz devices (w=2u l=4u) in series at Ir = Iu/2 from vref_x: Rz = UT/(6*Ir) in weak inversion.
 * vref_x: PMOS diodes to vss at Ir, 1 leg in mode 0, 10 in mode 1: the same density in both modes.
 * Logic: own inverters. Off NMOS switches are minimum size (least off current here), PMOS switches long.
@@ -55,54 +55,12 @@ XM37 nd5 vbias nd6 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink
 XM38 nd6 vbias nd7 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 7 of 8
 XM39 nd7 vbias vss vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 8 of 8
 XM40 vref_g vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1      ; vref_g feed, ~Iu/2.5: Iq ~28 nA at tt (block bench); a smaller G DM at full scale compresses CMFB_G's sense pairs less (ss THD, design note 54)
-XM41_1 vref_g vref_g ng1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g diode, 48 core devices in series: six core stacks, the core at six times the feed
-XM41_2 ng1 vref_g ng2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 2 of 48
-XM41_3 ng2 vref_g ng3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 3 of 48
-XM41_4 ng3 vref_g ng4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 4 of 48
-XM41_5 ng4 vref_g ng5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 5 of 48
-XM41_6 ng5 vref_g ng6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 6 of 48
-XM41_7 ng6 vref_g ng7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 7 of 48
-XM41_8 ng7 vref_g ng8 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 8 of 48
-XM41_9 ng8 vref_g ng9 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 9 of 48
-XM41_10 ng9 vref_g ng10 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 10 of 48
-XM41_11 ng10 vref_g ng11 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 11 of 48
-XM41_12 ng11 vref_g ng12 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 12 of 48
-XM41_13 ng12 vref_g ng13 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 13 of 48
-XM41_14 ng13 vref_g ng14 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 14 of 48
-XM41_15 ng14 vref_g ng15 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 15 of 48
-XM41_16 ng15 vref_g ng16 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 16 of 48
-XM41_17 ng16 vref_g ng17 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 17 of 48
-XM41_18 ng17 vref_g ng18 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 18 of 48
-XM41_19 ng18 vref_g ng19 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 19 of 48
-XM41_20 ng19 vref_g ng20 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 20 of 48
-XM41_21 ng20 vref_g ng21 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 21 of 48
-XM41_22 ng21 vref_g ng22 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 22 of 48
-XM41_23 ng22 vref_g ng23 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 23 of 48
-XM41_24 ng23 vref_g ng24 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 24 of 48
-XM41_25 ng24 vref_g ng25 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 25 of 48
-XM41_26 ng25 vref_g ng26 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 26 of 48
-XM41_27 ng26 vref_g ng27 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 27 of 48
-XM41_28 ng27 vref_g ng28 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 28 of 48
-XM41_29 ng28 vref_g ng29 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 29 of 48
-XM41_30 ng29 vref_g ng30 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 30 of 48
-XM41_31 ng30 vref_g ng31 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 31 of 48
-XM41_32 ng31 vref_g ng32 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 32 of 48
-XM41_33 ng32 vref_g ng33 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 33 of 48
-XM41_34 ng33 vref_g ng34 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 34 of 48
-XM41_35 ng34 vref_g ng35 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 35 of 48
-XM41_36 ng35 vref_g ng36 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 36 of 48
-XM41_37 ng36 vref_g ng37 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 37 of 48
-XM41_38 ng37 vref_g ng38 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 38 of 48
-XM41_39 ng38 vref_g ng39 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 39 of 48
-XM41_40 ng39 vref_g ng40 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 40 of 48
-XM41_41 ng40 vref_g ng41 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 41 of 48
-XM41_42 ng41 vref_g ng42 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 42 of 48
-XM41_43 ng42 vref_g ng43 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 43 of 48
-XM41_44 ng43 vref_g ng44 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 44 of 48
-XM41_45 ng44 vref_g ng45 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 45 of 48
-XM41_46 ng45 vref_g ng46 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 46 of 48
-XM41_47 ng46 vref_g ng47 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 47 of 48
-XM41_48 ng47 vref_g vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; vref_g stack 48 of 48
+XM41 vref_g vref_g ng1 vss sg13_lv_nmos w=0.15u l=8u ng=1 ; vref_g diode, Gm2 core device 1 of 6 in series: the core's W and L, stacked: the core at 7.5 nA
+XM42 ng1 vref_g ng2 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 2 of 6 (the core's W and L: NMOS W or L ratios miss here)
+XM43 ng2 vref_g ng3 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 3 of 6
+XM44 ng3 vref_g ng4 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 4 of 6
+XM45 ng4 vref_g ng5 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 5 of 6
+XM46 ng5 vref_g vss vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 6 of 6
 XM47 ph3 vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbr feed, upper unit of a half copy: Ir = Iu/2
 XM48 vbr vbp ph3 vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbr feed, lower unit of the half copy
 XM49 vbr vbr nr1 vss sg13_lv_nmos w=2u l=4u ng=1          ; vbr replica, Rz device 1 of 6 in series: 6 x Ir = 15 nA gives Rz = UT/15 nA ~ 1.7 MOhm

@@ -15,6 +15,6 @@ XM6 gp vbn m1 vss sg13_lv_nmos w=2u l=4u ng=2   ; moved load, stack of 2 (two 1u
 XM7 m1 vbn vss vss sg13_lv_nmos w=2u l=4u ng=2   ; moved load, lower device
 XM10 gn vbn m2 vss sg13_lv_nmos w=2u l=4u ng=2  ; moved load, other side, matched to XM6
 XM11 m2 vbn vss vss sg13_lv_nmos w=2u l=4u ng=2 ; moved load, other side, matched to XM7
-XM8 gp pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; pd clamp: G to vss so no Gm2 gate floats in power-down; minimum L leaks least here
-XM9 gn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; pd clamp, other side
+XM8 vdd pd gp vss sg13_lv_nmos w=0.15u l=10u ng=1 ; G park: G rests 0.22-0.27 V below vdd on the loads' leakage in power-down; L 10u (~1 uA at G = 0.3 V) lets G rise only after Gm2's footer has cut the core
+XM9 vdd pd gn vss sg13_lv_nmos w=0.15u l=10u ng=1 ; G park, other side
 .ends
