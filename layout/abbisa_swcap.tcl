@@ -4,7 +4,7 @@ set swcap_sizes {
     switch {0.15 0.13}
     s2     {0.3 0.13}
     dummy  {0.15 0.13}
-    rz     {2.5 4}
+    rz     {2.0 4}
     ch     {10 10}
 }
 # switch: S1, S3, S4 and its pd twin; s2: S2; dummy: the S2 dummies; rz: Rz; ch: CH

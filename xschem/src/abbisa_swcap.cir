@@ -15,8 +15,8 @@ XM8 xn phi2 outn vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; S3-
 XM9 inp phi2 inn vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; S4: the balanced input circulates in hold
 XM12 inp pd inn vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; S4 in power-down: the input still circulates while the cell rests in its sampling state
 XM13 gp pd gn vss sg13_lv_nmos w=0.15u l=0.13u ng=1   ; G join in power-down: holds G's DM at zero while the bias returns, so Gm1 cannot run one G to a rail
-XM10 hp vbr cp vss sg13_lv_nmos w=2.5u l=4u ng=1      ; Rz+, triode, ~1.4 MOhm in mode 0 (the 2u vbr stack's 1.7 MOhm x 2/2.5): nearer 1/gm2 at zero input, so the RHP zero moves out; 5u (0.7 MOhm) left 41 deg at ss on the extracted leaves
-XM11 hn vbr cn vss sg13_lv_nmos w=2.5u l=4u ng=1      ; Rz-, matched to XM10
+XM10 hp vbr cp vss sg13_lv_nmos w=2u l=4u ng=1        ; Rz+, triode, ~1.7 MOhm in mode 0 (the 2u vbr stack's own width): 2.5u left 43.3 deg at ss mode 0 once the power-down devices were drawn; 5u (0.7 MOhm) left 41 deg at ss
+XM11 hn vbr cn vss sg13_lv_nmos w=2u l=4u ng=1        ; Rz-, matched to XM10
 XC1 cp gp cap_cmim w=10u l=10u                          ; CH+ ~150 fF: tracking error -67 dBc at x = 2 (F5); kT/C
 XC2 cn gn cap_cmim w=10u l=10u                          ; CH-, matched to XC1
 .ends

@@ -148,7 +148,7 @@ puts G at the core's VGS, and at full scale the low side falls further. At ff 1.
 to 33 mV on the peaks, and the fifth harmonic led (design note 53). In power-down G is clamped
 onto vss, and every edge or decay that reaches it takes it below vss (design notes 44, 49).
 
-### The core: series stacks of short lv NMOS
+### The core: series stacks of short lv NMOS (tried, not built)
 
 The specification's Gm1 is a weak-inversion PMOS pair, so G and X stay low and the core stays
 NMOS; a PMOS core would put G and X near vdd (review T10). Two ways give G room:
@@ -158,9 +158,8 @@ NMOS; a PMOS core would put G and X near vdd (review T10). Two ways give G room:
   against a current that grows with |signal|, well above the loop's 0.4-0.9 MHz crossover, and
   its bias would come out of the 250 nW.
 - Series stacks of short devices. In this kit the halo raises the threshold of a short lv NMOS
-  (design note 10), and a stack of N devices of W/0.13u with tied gates conducts like one device
-  of W/(N x 0.13u) with that higher threshold. The stack keeps the drain's effect on the current
-  on its top device.
+  (design note 10), and a stack of devices with tied gates conducts like one longer device with
+  that higher threshold.
 
 A DC sweep of single devices and stacks (scratch, drain at 0.3 V, VGS read at the currents of one
 core device at Iq = 28 nA: 14 nA at zero signal, 4.4 and 44 nA on the two sides at full scale;
@@ -169,25 +168,26 @@ the drain effect is I(VD = 0.8 V) / I(VD = 0.3 V) at 14 nA):
 | Device | ff 70 C: VGS at 4.4 / 14 nA | ff 0 C: 4.4 nA | ss 0 C: 14 / 44 nA | tt: gm/ID at 44 nA (ideal ~30 /V) | Drain effect |
 |---|---|---|---|---|---|
 | 0.15u/8u (built) | 53 / 111 mV | 115 mV | 306 / 372 mV | 13.6 /V | 1.07 |
-| 2 x 0.15u/0.13u | 176 / 224 mV | 254 mV | 469 / 505 mV | 26.0 /V | 1.18 |
+| 8 x 1.2u/0.13u | 198 / 248 mV | 275 mV | 445 / 481 mV | 25.8 /V | 1.05 |
 | 4 x 1.2u/0.13u | 167 / 216 mV | 249 mV | 421 / 457 mV | 26.6 /V | 1.11 |
-| 8 x 0.6u/0.13u | 230 / 280 mV | 302 mV | 477 / 516 mV | 24.0 /V | 1.05 |
-| **8 x 1.2u/0.13u** | **198 / 248 mV** | **275 mV** | **445 / 481 mV** | **25.8 /V** | **1.05** |
+| 2 x 0.6u/0.13u | 165 / 214 mV | 247 mV | 427 / 463 mV | 26.4 /V | 1.25 |
+| 0.4u/0.5u over 0.4u/0.13u | 157 / 206 mV | 241 mV | 427 / 462 mV | 26.6 /V | 1.04 |
 
-- Chosen: each core device a stack of 1.2u/0.13u devices, eight (or four, if the headroom at ss in mode 1 asks for it). G's low side at full scale is 198 mV at
-  ff 70 C and 275 mV at ff 0 C, against 118 and 94 mV of 4 UT. Its high side at ss 0 C is 481 mV:
-  CMFB_G's PMOS sense pairs (W/L 2) ran with G at 0.46-0.53 V at ss when the follower lifted G
-  (design note 37), and Gm1's pair keeps about 0.2 V of VSD there. Its gate area (1.25 um²) is the
-  built device's (1.2 um²), so its threshold mismatch and its load on G stay about as they are,
-  and its drain effect is the least of the candidates.
-- The stack is much nearer weak inversion at the peaks than the built device: gm/ID at 44 nA is
-  25.8 /V at tt against 13.6 /V, so the sinh law holds over the whole swing.
-- At VGS = 0 the stack carries 0.05 nA at ff 70 C (scratch), against 1.2 nA for the built device.
-- The vref_g replica in abbisa_bias follows the core: it becomes a series stack of the same
-  1.2u/0.13u devices (six core stacks in series, 48 devices, or fewer with the feed set to match),
-  so that G's common mode tracks what the core needs over the corners. Iq is set again at the
-  block bench (gm2_iq) and in the cell. Gm1's fixed loads, trimmed to G's old level, are
-  re-centred by the vbias feed (XM29) if CMFB_G's static error moves with the higher G.
+Each stack, with the vref_g replica made of the same devices in series, was run in the cell on
+the schematic netlists (design notes 60-64):
+
+| Core | Outcome in the cell |
+|---|---|
+| 8 x 1.2u/0.13u | no operating point at tt |
+| 4 and 3 x 1.2u/0.13u | no operating point at ss |
+| 2 x 0.6u/0.13u | thd20k -51.4 dBc at tt: the held current follows X's step through the 25 % drain effect |
+| 0.4u/0.5u over 0.4u/0.13u | thd20k -66.8 dBc and G's low side 187 mV at tt; no operating point at ss in thd20k, func, thd200k and stb_cmfb (nor with single 0.4u/0.63u devices); at ff G's low side 42 mV on the tone's peaks and thd20k -49.4 dBc, as CMFB_G's static error (-17 mV there, with its tails doubled) lowers the in-cell Iq |
+
+So the core stays 0.15u/8u. The stacks do lift G at the block bench (G's low side at full scale
+154-280 mV at ff against 53 mV), but in the cell G's level at ff follows CMFB_G's static error,
+which has no DC gain to hold it, and the higher G at ss leaves the cell without an operating
+point in ngspice. Room on G is taken up again with the CM loops with DC gain, which remove that
+error; the stack table above is the starting point.
 
 ### The power-down state
 

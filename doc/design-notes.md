@@ -529,6 +529,156 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     row at 4.5 nA (-55.13 dBc), 5.5 nA (-58.88 dBc) and at 1718.75 Hz (-56.24 dBc). Not mended
     here: the CM loops with DC gain are the plan's next step. Listed.
 
+60. **No operating point with Gm2's footer on pdib** (thd20k at tt and ff, schematic, core stacks
+    of two 0.6u/0.13u: gmin stepping, source stepping and the transient operating point all fail;
+    at ss the run stops at 22.6 us). In the operating point of thd20k's deck at tt (scratch) the
+    cell converges with the footer's gate on vdd, or with the core's sources on vss, and fails with
+    the footer on pdib even with single 0.6u/0.26u core devices, or with cs tied to vss by 1 Ohm.
+    So the footer's gate on pdib stops it, not the stacks. The footer, the mirror pull-ups and the
+    pdi inverter belong to the power-down state and are not changed here; listed. The design runs
+    of notes 61 to 63 use a scratch netlist with the gates of the footer and the pull-ups on vdd,
+    the powered state from the first time point.
+61. **The core stack: operating point and drain effect** (operating points in a scratch deck of
+    stb_cmfb's fixture, sampling state, zero and ±full-scale DC input, schematic).
+    - Eight 1.2u/0.13u (as first committed): no operating point at tt, with the footer on vdd too;
+      thd20k at ss took ngspice's transient operating point and stopped at 18 us.
+    - Four 1.2u/0.13u (replica of 24): found at tt and ff, lost at ss (+full scale, and zero input
+      with note 62's first attempt). Three 1.2u/0.13u: lost at ss (-full scale).
+    - Two 0.6u/0.13u (and two 1.2u/0.13u): found at tt, ss and ff in both modes. thd20k -51.4 dBc
+      at tt (hd3) and -33.5 dBc at ff (scratch netlist of note 60). A DC sweep of the stack (drain
+      at 0.3 and 0.8 V, scratch) gives a drain effect of 1.25 against 1.05 for eight devices: the
+      held current follows X's step from the sampling to the hold level.
+    - Fix: a 0.4u/0.5u device over a 0.4u/0.13u device, drain effect 1.04 and VGS within 4 mV of
+      two 0.6u/0.13u. thd20k at tt -66.8 dBc, G's low side 187 mV.
+    - Still open: at ss no operating point is found in thd20k's deck with this core, nor with
+      single 0.4u/0.63u devices, nor with the sources on vss; only the old 0.15u/8u finds it (scratch
+      operating points of the deck at ss). ngspice's transient operating point then starts the
+      ready timer empty, and the run stops where the ready chain switches (16.6 us, note 50).
+      thd20k, func and thd200k at ss give no figure; listed. The same loss stops stb in mode 1 at
+      tt and ff, stb_cmfb in both modes at tt and in mode 1 at ss (no operating point by any
+      method), and power at tt ('timestep too small' at iref at 1.175 ms after an operating point
+      by source stepping). stb in mode 0 gives pm_loop 64.4 deg (tt) and 92.1 deg (ff), and
+      pm_loop_fs 62.9 and 44.3 deg (schematic, scratch netlist of note 60).
+62. **CMFB_G's static error with G higher** (operating points as in note 61, mode 0, zero input, two
+    0.6u/0.13u): G's CM less vref_g was -12.3 mV at tt, -3.7 mV at ss and -43.4 mV at ff, where the
+    core's Iq fell to 13.9 nA and G's low side at full scale to 54 mV. Gm1's fixed loads, trimmed
+    when G at ff sat near their triode edge, are saturated now and sink 24.8 of the 32 nA of Gm1's
+    half tail at ff, against 22.8 nA at tt.
+    - Attempt 1, fixed part three units (the 1u/5u unit removed) and the vref_g feed at 1u/21u:
+      +18.1, +24.8 and -2.9 mV at tt, ss and ff, Iq 28.7, 36.4 and 15.9 nA; the spread stays, and
+      G's low side at full scale at ff is 105 mV. Not kept.
+    - Attempt 2, CMFB_G's tails at one unit each (5 nA, twice the loop gain) and the fixed part two
+      units, so the moved part carries about 20 nA: -4.5, -0.2 and -17.1 mV, Iq 33.1, 34.8 and
+      25.9 nA, G's low side at full scale at ff 116 mV (DC). Kept for now. CMFB_G draws 10 nA,
+      where the plan allows 6 nA (architecture changes), and its margin at ff mode 0 falls to
+      33.7 deg (stb_cmfb, schematic, scratch netlist of note 60; pm_cmfb_x 82.2 deg): the moved
+      part's larger share raises the loop's crossover toward the vbn pole. Missed; a third
+      attempt (the moved ratio back at 4 with a smaller fixed part, or vbn's diode stack shorter)
+      was not run.
+
+63. **G's low side 42 mV at ff** (thd20k and func at ff, schematic, the scratch netlist of note 60,
+    core of note 61 and CMFB_G of note 62): thd20k -49.4 dBc at ff (hd3), g_room_lo_mv 42.0 in
+    thd20k and 43.4 in func, against 118 mV. At tt the same cell gives thd20k -66.8 dBc, func
+    +0.077 % and G's low side 186 mV; func at ff -0.287 %, x_margin_mv 191 (tt) and 161 (ff). G's
+    CM at ff stays at 169-186 mV over the record (16.8 mV below vref_g at zero input, 34.8 mV at
+    full scale: func's CM windows), but G's DM reaches 225 mV on the tone's peaks (scratch rerun of
+    thd20k at ff writing G), against 137 mV at full-scale DC input: the stack's slope factor at
+    ff 70 C and the tracking at the sampling edges take G's low side into Gm1's loads' triode
+    region. Not mended: raising G at ff needs a higher core VGS (a narrower lower device lifts G
+    about 26 mV at ff per halving of W, and at ss too) or CMFB_G's error at ff brought to zero
+    (it moves every corner with it). Listed with its best figure, 42.0 mV.
+64. **Headroom at ss 1.08 V 0 C** (operating points as in note 61, sampling state, schematic, final
+    core and CMFB_G). Every PMOS of Gm1 and CMFB_G keeps its VSD above its saturation voltage (PSP
+    vdss) at zero input:
+
+    | Device | Mode 0: VSD / vdss | Mode 1: VSD / vdss |
+    |---|---|---|
+    | Gm1 tail XM1 | 323 / 94 mV | 247 / 110 mV |
+    | Gm1 pair XM2, XM3 | 332 / 94 mV | 331 / 104 mV |
+    | CMFB_G tails XM1, XM2 | 372 / 95 mV | 231 / 110 mV |
+    | CMFB_G reference side XM4, XM6 | 473 / 93 mV | 529 / 95 mV |
+
+    G's CM is 0.426 V in mode 0 and 0.502 V in mode 1 (vref_g 0.426 and 0.500 V), Iq 27.9 nA and
+    290 nA. At ±full-scale DC input ngspice finds no operating point at ss with this core (note
+    61), and stb_cmfb at ss in mode 1 stops in its operating point the same way, so the full-scale
+    VSDs, stb_cmfb and thd200k at ss are not measured; the levers on the sense pairs and the feeds
+    were not needed at zero input. With two 0.6u/0.13u devices, CMFB_G's tails at Iu/2 and the old
+    fixed loads, full scale in mode 0 gave Gm1's tail 294 mV, its pair 327 mV and CMFB_G's tails
+    376 mV (the lower of each pair).
+
+65. **The power-down state built: G parked high, Gm2 cut, G joined** (supply bench, power-down rows at tt,
+    ss and ff, both modes, clock on and stopped, schematic leaves with the core of two 0.6u/0.13u a
+    device). G's clamps to vss are replaced by one 0.15u/10u NMOS a side from vdd to G on pd, Gm2 has a
+    1u/0.13u footer on its common source, 0.15u/1u mirror pull-ups and its own inverter of pdi, and the
+    switch leaf a minimum NMOS between gp and gn on pdi. At rest every guarded node lies far inside the
+    rails (ranges over the record, clock on and stopped alike within 0.01 nA and 1 mV):
+
+    | Corner | G (V) | X, H, inputs (V) | Supply current, mode 0 / 1 (nA) | With the clamps (nA) |
+    |---|---|---|---|---|
+    | tt, 1.2 V | 0.959-0.980 | 0.630 | 8.93 / 9.82 | 5.82 / 5.80 |
+    | ss, 1.08 V | 0.809-0.836 | 0.412 | 6.32 / 6.60 | 5.08 / 5.08 |
+    | ff, 1.32 V | 1.077 | 0.822 | 52.5 / 52.1 | 25.9 / 25.6 |
+
+    The last column is the supply table of d212965 (extracted leaves, clock stopped). G rests one NMOS
+    VGS below vdd at the leakage of Gm1's loads, 0.22-0.27 V here: this kit's long narrow NMOS conducts
+    1 nA only 0.23 V below its gate with the body effect (0.15u/10u at tt, scratch DC). X needs no
+    park: the cut core's stacks are on, so they join X to the common source, which the pulled-up
+    mirror gates hold about one stack VGS below G. The rise in current is the leakage of Gm1's loads
+    at G's parked level (about 13 nA a side at ff 70 C, as estimated in the plan) and of the X sinks
+    through the core; the footer leaks 0.5 nA at ff 70 C. The rows with the clock running, voided at tt
+    and ss with the clamps (G nanovolts below vss), now have figures.
+66. **startup around power-down: clear at the entry and at rest, but G 1.2 mV from vdd at the exit**
+    (startup at tt, mode 1, schematic leaves, bench of a3d2cf5; not voided). Least distance of each
+    node from vss and from vdd (mV), the entry being the first 20 us after pd rises and the exit the
+    span from pd's fall until 20 us after pdi has fallen (1.232 ms):
+
+    | Span | G from vss / vdd | X from vss / vdd | inputs from vss / vdd |
+    |---|---|---|---|
+    | pd entry | 377 / 251 | 310 / 449 | 305 / 450 |
+    | in power-down | 949 / 222 | 647 / 489 | 647 / 490 |
+    | pd exit | 305 / 1.2 | 49 / 365 | 49 / 244 |
+    | after the exit (mode flip at 2.2 ms included) | 218 / 756 | 219 / 34 | 102 / 551 |
+
+    At the entry pdi passes vdd/2 0.9 ns after pd, and G first falls 27 mV with the bias gates, then
+    passes 10 mV above its level before the entry 2.2 ns after pdi. At the exit G rises to 1.1988 V 8.7 us after pd
+    falls: vbp returns first, so Gm1's tail drives both G (joined) up while its loads, on vbias, are
+    still off. When the loads return G falls 0.9 V within 3 us, and through CH it takes H, X and the
+    joined inputs to 49 mV above vss. Nothing leaves the rails, so the guard passes, but the exit is
+    not clear of them. The mend is in the order of return (Gm1's tail after its loads, a change of the
+    bias block or of Gm1's tail), not made here. The mode flip from mode 1 to mode 0 takes X to 34 mV
+    below vdd (2.2117 ms), a case of its own. The held Iod is within 1 % 120, 70 and 70 us after the
+    three events, but the CM errors stay outside +-10 mV in every window (G -5.5 mV and X +31 to +33 mV
+    in mode 1, G -15.6 mV and X +23 to +31 mV in mode 0, means over the judged phases), so the row
+    prints no figure; with the band at 35 mV, measure.settle gives 120 us (diagnostic only).
+67. **startup stopped by ngspice on the new netlists** ('timestep too small', trouble node xref.src or
+    sp; scratch copies of the startup deck, schematic leaves). With the bench's own options the run
+    stops as the ready chain releases the cell (tt mode 0 at 0.212 ms, core of eight devices a stack)
+    or on the supply ramp (tt mode 1 at 6.8 us, core of two); the netlist of 1986798, before the
+    power-down devices, already stopped at 2.9 us.
+    - Attempt 1, `.option trtol=1` (core of eight): the ramp passed, tt mode 1 stopped at 23.9 us, the
+      ready release.
+    - Attempt 2, as 1 with 20 fF more on the load's ready timer, so that the cell's and the load's ready
+      chains do not switch together (core of eight): tt mode 1 stopped at 23.9 us again, tt mode 0 at
+      0.27 ms.
+    - Attempt 3, `.option maxord=1 trtol=1` (signoff sims, core of two): tt mode 1 ran to the end in about 30 min
+      (note 66), tt mode 0 stopped at 1.47 ms, the first sampling edge after the exit, and ss mode 0
+      and ff mode 0 did not finish within the 30 min time-out.
+    KLU, Newton limits, tolerances, trapezoidal integration and single circuit changes (no G join, no
+    park, a footer always on) each pass some of these events and stop at others; a 5 ns step cap
+    passed the ready release at tt but is far too slow for the record. The bench keeps its earlier
+    options; with them tt mode 0 on the core of two did not finish within the 30 min time-out either
+    (signoff sim, schematic leaves), where the earlier netlist took 397 s. The row stays pending.
+68. **The load core relaxes rail to rail on the supply ramp** (scratch transient of the startup deck, tt
+    mode 0, 19.5-21.5 us, every node saved). The fixture holds the load core's pd and pdi at 0, so its
+    Gm2 and loop run from the first microseconds while its bias is still coming up (vbias 0.06-0.08
+    V); its X swings between 0.02 and 1.15 V in DM with a period of about 0.8 us, and its X is the
+    cell's output. The cell itself waits for its bias behind pdi. Taking the load core's pdi from its
+    own bias (pdil), as the cell's assembly does, would give the bench a load that starts as the cell
+    does; the fixture is shared by every bench and is not changed here.
+69. **Power-down current doubles at ff** (supply bench, note 65): 52.5 nA against 25.9 nA, as the plan
+    estimated. The park must carry the leakage of Gm1's loads at G's parked level, 1.1 V at ff 70 C.
+    A footer under Gm1's loads on pdib would remove most of it; not built.
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
@@ -580,6 +730,54 @@ and 23 min 29 s on 67f80b1, where every offset sample and every startup run went
     an track three times longer and between the X tracks. Side n of the core is now a shifted copy
     of side p, the mirrors are centred over the core's axis, and the tracks run xp, ap, an, xn:
     ap 4.6 fF, an 4.3 fF, xp 12.1 fF, xn 10.8 fF (signoff extract).
+70. **Gm2: dummy stacks unmatched in LVS** (signoff extract on core.toml). The first redraw put a
+    whole stack at each end of the core row, its ends and gates on vss. Each dummy left seven
+    floating nodes between its gates, so its eight devices are not shorted and LVS does not drop
+    them (16 devices more in the layout). The dummies are now single 1.2u/0.13u gates beside the
+    outer stacks, drawn without a Via1 on the gate, whose Metal2 pad alone is under M2.d. The core row's rings are sized for its widest device (stack, footer or
+    inverter), because a stack narrower than the 1 um footer broke Cnt.b and M1.b where the
+    rings met (a trial at W = 0.6 um, drc on core.toml).
+71. **Gm2: cs shorted to pdib** (signoff extract). The footer's gate and drain both dropped into
+    the channel under the core, and on a 0.13 um device the gate's Metal2 runs 0.28 um from the
+    drain's, across the drain's Via2 pad. The stacks' common source now leaves upwards with the
+    drains, and the footer's and the inverter's gates alone use the lower channel.
+72. **Gm2: M2.b, M3.b and V2.b in the channel under the PMOS row** (drc on core.toml). The
+    stacks made the core row 22 um long instead of 60, and three core drops crossed mirror drops
+    within 0.3 um. XM5 and XM6 (and XM7, XM8 in mirror image) are turned so that their drains face
+    away from the stacks' drains, and drops of one net closer than 0.6 um land on one Metal2 pad
+    with a single Via2.
+73. **Gm2: M2.b at the pull-ups** (drc on core.toml). Gate and drain of the 0.15u/0.13u pull-ups
+    drop into one channel, 0.3 um apart. Their gates are drawn without the generator's Via1 and
+    moved on Metal1 0.25 um towards the source and 0.1 um off the device, onto a Via1 of their own.
+    Extracted wiring (signoff extract, summed over neighbours): ap 4.8 fF, an 4.9 fF, xp 11.4 fF,
+    xn 9.3 fF, cs 4.8 fF.
+74. **Gm1: vdd shorted to t at the first G park drawing** (drc and lvs on core.toml). The
+    parks' vdd spine, 0.7 um left of the vbn spine, ran through a tail drop and had no Via2 onto
+    its own track, and its rail via sat 0.1 um from the rail's first via (V2.b). The spine now
+    runs left of every row and lands on the rail's first via.
+75. **Gm2: M2.b at the pdi inverter's drain** (drc on core.toml). With stacks of two 0.6u/0.13u
+    the core row is 13.5 um long instead of 22, and its last unit, the inverter's NMOS, came under
+    XM8. Its drain drops to the pdib track, above the xn track, and passed XM8's Via2 pad on xn
+    0.07 um away. The inverter's drain is now moved clear on the same Metal2 jog as the stack
+    drains (0.5 um from any PMOS drop into a lower track). Extracted wiring (core.toml run, summed
+    over neighbours): ap 4.6 fF, an 4.7 fF, xp 10.8 fF, xn 9.9 fF, cs 3.6 fF; 54.0 fF in all.
+76. **Gm2: Iq of 54.5-74.5 nA on the drawn leaf** (spec on core.toml, gm2_iq 66.1, 54.5 and
+    74.5 nA at tt, ss and ff). The vref_g replica in abbisa_bias at this commit is still six stacks
+    of eight 1.2u/0.13u, which sets G far above what stacks of two 0.6u/0.13u need for the same
+    current. With the replica of 12 such devices (bias netlist of 965ea7b, a scratch copy, spec
+    only) the row reads 38.1, 36.0 and 39.3 nA, still above the 27.3-29.7 nA of its pending row.
+    The replica must follow the core's size in the same netlist set; the row stays open.
+77. **Gm2: M1.d at the core stacks' sources and drains** (drc on core.toml). At W = 0.4 um the
+    generator's Metal1 over a stack's source or drain contact is under the 0.09 um2 minimum area
+    (eight places, one at each end of the four stacks). The pad that lengthens this Metal1 away
+    from the gate contact, until now drawn on 0.15 um devices only, is now drawn on every device
+    narrower than 0.5 um.
+78. **Gm1: M2.b and M3.b at the gn track under the pair** (drc on core.toml). Without the 1u/5u
+    trim units (XM12 or XM13 and a dummy at each fixed row's end) the load rows are 2 um shorter,
+    so the pair, placed from the G spines at the rows' right end, moved left with them. XM3a's
+    drain then dropped onto the gn track 0.58 um from XM5b's, and the notch between their via
+    pads was 0.20 um on Metal2 and Metal3. Drops of one track closer than 0.6 um now have their
+    pads joined on both metals.
 
 ## Model
 
