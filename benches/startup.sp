@@ -33,9 +33,9 @@ Iinn 0 sn PWL(0 0 100u 0 110u -20n)
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v.xref.vpin#branch
 + v(xip.vref_g) v(xip.vref_x) vamp#branch vamn#branch vinp#branch vinn#branch
 + v(pdp) v(xip.pdi) v(xip.xcore.hp) v(xip.xcore.hn)
-* Step capped at 200 ns: at tt the record matched the 50 ns run within 0.001 nA and 2 uV (CM),
-* in 397 s instead of 644 s.
-.tran 50n 3.201m 0 200n
+* Step capped at 50 ns: with a 100 ns or 200 ns cap ngspice stops ('timestep too small' at the
+* reference's node) where the ready chain releases the cell, at tt and ff in mode 0.
+.tran 50n 3.201m 0 50n
 .control
 set num_threads=1
 run

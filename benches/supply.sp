@@ -19,6 +19,9 @@ Rclk clks clk 10k
 * the clock period, read back by the analysis below
 Vperiod period 0 {tper}
 .nodeset v(xip.phi1)={vdd} v(xip.phi1e)={vdd} v(xip.phi2)=0
+* 1 TOhm from every node to ground (at most 1.3 pA a node): without it ngspice found no power-down
+* operating point at ss ('timestep too small' at the reference's node).
+.option rshunt=1e12
 
 * CELL
 .include spice/abbisa.spice

@@ -399,3 +399,86 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
      - The CM sense range is +-90 mV a side, and CMFB_G's block row is taken there.
      - cmfb_g_range at +-90 mV DM a side (``signoff/core.toml``).
      - open with T4 (cmfb_g_range pending)
+
+
+Review of the changes for room on G and the power-down state
+------------------------------------------------------------
+
+The changed plan (a Gm2 core of series stacks of short NMOS with a replica of the same devices,
+and a power-down state with Gm2 cut and G held inside the rails) was read once, with the
+specification only, before the design work. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 26 26 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - State
+   * - G1 Gm1 open-loop at the power-down exit
+     - With Gm2 cut and X parked high while the bias returns, Gm1's offset times its gain takes
+       one G to vss, and X's fall couples through CH onto G.
+     - high
+     - X is not parked; G's two sides are joined on pdi (a minimum NMOS in the switch leaf) while
+       the bias returns, and G's park lets go on pd.
+     - startup at tt, mode 1: settle_us 120 us, no guarded node outside the rails (sign-off sim,
+       extracted leaves); the supply bench's power-down rows (``make supply``).
+     - fixed; the CM band misses at ss and ff (startup pending)
+   * - G2 PMOS headroom at ss with G higher
+     - A stack that lifts G by 0.1-0.15 V at ss 1.08 V 0 C leaves CMFB_G's sense tails and Gm1's
+       tail little VSD, worst in mode 1.
+     - high
+     - Read with the last stack at zero input: every PMOS saturated (design note 64). At full
+       scale ngspice found no operating point at ss with any stack, and the stacks were not kept.
+     - Operating points of design note 64 (schematic, scratch).
+     - open with room on G (pending g-room)
+   * - G3 G park before the footer
+     - Driven by pd directly, the park lifts G while the footer, three gate delays later on
+       pdi, still lets the core conduct.
+     - medium
+     - The footer follows a local inverter of pd, and the park is a long 0.15u/10u device.
+     - startup's pd entry (sign-off sims, extracted leaves).
+     - fixed
+   * - G4 Gm2's mirror gates float while cut
+     - With the core cut the mirror gates can decay low and dump current into X at restart.
+     - medium
+     - Mirror pull-ups (0.15u/1u PMOS) on the footer's gate.
+     - LVS of abbisa_gm2; startup.
+     - fixed
+   * - G5 power-down current at ff
+     - The parked G puts ~0.9 V across Gm1's loads, which leak ~13 nA a side at ff 70 C.
+     - medium
+     - Reported per corner in the supply table; a footer under Gm1's loads is not built.
+     - ``make supply`` (``doc/supply.md``).
+     - accepted, reported
+   * - G6 replica tracking and short-device mismatch
+     - The stack's 0.25-1.25 um² of gate and the halo's larger threshold mismatch move Iq.
+     - medium
+     - The stacks were not kept; the core stays 0.15u/8u.
+     - Not run.
+     - not applicable
+   * - G7 G's room shrinks with a smaller Iq
+     - At Iq = 13 nA the low side at ff drops to ~140 mV with a stack.
+     - low
+     - Room on G stays listed with the benches' figures; no row is added while the core is
+       unchanged.
+     - g_room_lo_mv in func, thd20k and thd200k (sign-off runs).
+     - open (pending g-room)
+   * - G8 stack dynamics and the footer's drop
+     - A stack's internal nodes add a distributed pole; the footer's drop follows the class-AB
+       current.
+     - low
+     - The footer is 1u/0.13u (under 1 mV at 1 uA). With the power-down devices drawn pm_loop fell
+       to 43.3 deg at ss mode 0; Rz is now 2u/4u (design note 79).
+     - stb at tt, ss and ff in both modes: pm_loop 51.1-66.1 deg (sign-off sims, extracted leaves).
+     - fixed
+   * - G9 omissions
+     - The drawn stacks, mode 1 figures and a pd entry during hold were not in the plan.
+     - low
+     - gm1, gm2 and swcap are redrawn with the power-down devices, clean in DRC and LVS;
+       startup as the bench defines it.
+     - ``signoff run signoff/core.toml``.
+     - fixed for the drawn leaves

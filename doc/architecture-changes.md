@@ -5,7 +5,8 @@ Each change was made on a simulation named in `doc/design-notes.md`.
 
 | Item | Plan | Built | Why |
 |---|---|---|---|
-| `abbisa_gm1` ports | vdd vss hp hn gp gn vbp vbn | vdd vss hp hn gp gn vbp **vbias** vbn **pd** | Each load is a fixed part on vbias plus a part that CMFB_G moves (CMFB_G's phase margin, note 2); pd clamps G to vss in power-down, so no Gm2 gate floats (R5). |
+| `abbisa_gm1` ports | vdd vss hp hn gp gn vbp vbn | vdd vss hp hn gp gn vbp **vbias** vbn **pd** | Each load is a fixed part on vbias plus a part that CMFB_G moves (CMFB_G's phase margin, note 2); pd parks G one NMOS VGS below vdd in power-down, so no Gm2 gate floats (R5) and G rests inside the rails. |
+| `abbisa_gm2` ports | vdd vss gp gn xp xn vbx vbias | ... vbx vbias **pd** | In power-down a footer cuts the core from vss and the mirror gates are pulled to vdd, so the core draws nothing whatever G's level (the power-down state below). |
 | `abbisa_cmfb_x` ports | ... vref_x vbp vbx phi1e | ... vref_x vbp vbx **phi2** | vbx sits about \|Vgs,p\| below vdd, where an NMOS switch is off: the hold switch is a PMOS, on while phi2 is low (sampling and the non-overlap gaps), off in hold (note 6). |
 | `abbisa_swcap` ports | ... phi1 phi1e phi2 vbr | ... phi1 phi1e phi2 vbr **pd** | In power-down the cell rests in its sampling state (phi1, phi1e on); an NMOS on pd beside S4 joins inp to inn, so an input current still circulates (design note 22). |
 | `abbisa_core` ports | ... vbn vbn2 vbx vbx2 | ... vbn vbn2 vbx vbx2 **pd** | Carries pd to Gm1 and the switches. In abbisa_core, vbn and vbx are the CMFB outputs (driving side), vbn2 and vbx2 the driven side; gp, gn are Gm1's outputs, gp2, gn2 Gm2's inputs. |
@@ -77,9 +78,9 @@ and the nets between the leaves carry estimated wire loads sized from this floor
 
 | Cell | Placement and matching |
 |---|---|
-| `abbisa_swcap` | The centre of the core. CH+ and CH- side by side as mirror images about the cell's axis, Rz+ and Rz- beside them, mirrored too. S1-S4 and the S2 dummies in one row above, mirrored, so that X, H and G carry equal parasitics on both sides. |
-| `abbisa_gm1` | Left of swcap, facing H and G. Input pair split into unit fingers in a common-centroid row (ABBA), dummies at the row ends; the NMOS load pairs (fixed and moved) common-centroid in their own rows; the tail beside the pair. |
-| `abbisa_gm2` | Right of swcap, facing G and X. The four core devices in one row as ABBA (the two gp devices outside, the two gn devices inside) between dummies, the fixed sinks below them; the PMOS mirrors as mirror images about the core's axis, the CM pair and the fixed sinks as adjacent pairs, each row with end dummies. |
+| `abbisa_swcap` | The centre of the core. CH+ and CH- side by side as mirror images about the cell's axis, Rz+ and Rz- beside them, mirrored too. S1-S4 and the S2 dummies in one row above, mirrored, so that X, H and G carry equal parasitics on both sides. The G join sits on the cell's axis between the Rz pair and the S4 twin, each terminal on Metal3 to its own CH plate. |
+| `abbisa_gm1` | Left of swcap, facing H and G. Input pair split into unit fingers in a common-centroid row (ABBA), dummies at the row ends; the NMOS load pairs (fixed and moved) common-centroid in their own rows; the tail beside the pair; the two G parks side by side, mirrored, in a row of their own under the moved loads. |
+| `abbisa_gm2` | Right of swcap, facing G and X. The four core devices in one row as ABBA (the two gp devices outside, the two gn devices inside) between dummies, the fixed sinks below them; the PMOS mirrors as mirror images about the core's axis, the CM pair and the fixed sinks as adjacent pairs, each row with end dummies. The footer and the pd inverter's NMOS follow the core row's right-hand dummy, the mirror pull-ups sit between the two diodes. |
 | `abbisa_cmfb_g` | Below gm1, on G and vbn. Each sense pair common-centroid, the diode stack beside the vbn port. |
 | `abbisa_cmfb_x` | Below gm2, on X and vbx. Each sense pair common-centroid; the vbx hold capacitor and its switch next to the vbx port. |
 
@@ -199,28 +200,36 @@ level:
 
 | Part | Where | Power-down | Powered |
 |---|---|---|---|
-| footer | abbisa_gm2: one NMOS between the core stacks' common source and vss, gate pdib (a local inverter of pdi) | off: the core sinks nothing from X or from its mirrors | on, its drop stated with its size |
-| mirror pull-ups | abbisa_gm2: one PMOS a side from vdd to the mirror gates, gate pdib | the mirror gates rest at vdd, so no mirror output dumps current into X when Gm2 restarts | off |
-| G park | abbisa_gm1: one NMOS a side from vdd to G, gate pd, replacing the clamp to vss; long enough that G rises more slowly than pdi's edge | G rests about one NMOS VGS (with body effect) below vdd, carrying the leakage of Gm1's loads | off, VGS = -G |
+| footer | abbisa_gm2: one NMOS (1u/0.13u) between the core's common source and vss, gate pdib (a local inverter of pd) | off: the core sinks nothing from X or from its mirrors (0.5 nA off at ff 70 C) | on, under 1 mV at 1 uA, the core's peak in mode 1 |
+| mirror pull-ups | abbisa_gm2: one PMOS (0.15u/1u) a side from vdd to the mirror gates, gate pdib | the mirror gates rest at vdd, so no mirror output dumps current into X when Gm2 restarts | off |
+| G park | abbisa_gm1: one NMOS (0.15u/10u, about 1 uA) a side from vdd to G, gate pd, replacing the clamp to vss | G rests about one NMOS VGS (with body effect) below vdd, carrying the leakage of Gm1's loads | off, VGS = -G |
 | G join | abbisa_swcap: one minimum NMOS between gp and gn, gate pdi (the switch leaf's pd port) | G's DM is held at zero while the bias returns, so that Gm1's offset times its gain cannot take one G to a rail | off, VGS = -G |
 
-X is not parked. In power-down the cell rests in its sampling state, so X, H and the inputs are
-joined through S1, S2 and the S4 twin, and they settle between the X sinks' leakage and the CM
-pair's. If a run shows X within millivolts of vss, a park on X is the next step.
+The footer follows pd, not pdi, although the plan had pdi. With pdi the cell's operating point
+hangs on the bias block's ready timer, and ngspice found none in the THD benches (design note 60).
+With pd the footer cuts Gm2 two gate delays after pd rises, before the long G park lifts G.
 
-- Entry. pd rises and pdi follows within a few gate delays. The footer cuts Gm2 at pdi, and the
-  G park, slower than pdi's edge, pulls G up, away from vss, while the bias gates fall.
-- Exit. pd falls and G's park lets go. While the bias returns (the ready timer, about 0.4 ms in
-  mode 0) Gm2 stays cut, G's two sides stay joined, and CMFB_G brings G's common mode from the
-  park level down to vref_g as Gm1's loads come back. CMFB_X brings X to vref_x, and H, which
-  follows X, couples G upwards, away from vss. When pdi falls, the footer turns Gm2 on with G at
-  vref_g and the mirror gates free, G's join opens and the clock starts.
-- The cost is the leakage of Gm1's loads at the parked level: 0.7 nA a side at VGS = 0 and
-  VDS = 0.7 V at tt, 0.04 nA at ss and 12.5 nA at ff 70 C (scratch DC), about 25 nA in all at
-  ff 70 C, where the power-down current is 25.9 nA today (make supply). A footer under Gm1's
-  loads would remove it and is not built. The supply table gives the power-down rows per corner.
+X is not parked. In power-down the cell rests in its sampling state, so X, H and the inputs are
+joined through S1, S2 and the S4 twin. With G parked high the core's devices are on, so they join X
+to the common source, which the footer has cut: X, H and the inputs settle between leakages, far
+from either rail.
+
+- Entry. pd rises, the footer cuts Gm2 and pdi follows within a few gate delays. The G park,
+  slower than the footer, pulls G up, away from vss, while the bias gates fall.
+- Exit. pd falls: G's park lets go and the footer turns Gm2 on. While the bias returns (the ready
+  timer, about 0.4 ms in mode 0) G's two sides stay joined, and CMFB_G brings G's common mode from
+  the park level down to vref_g as Gm1's loads come back. When pdi falls, G's join opens and the
+  clock starts.
+- The cost is the leakage of Gm1's loads at the parked level (0.7 nA a side at VGS = 0 and
+  VDS = 0.7 V at tt, 0.04 nA at ss and 12.5 nA at ff 70 C, scratch DC). The supply table gives the
+  power-down current per corner: 9.0 nA at tt, 6.4 nA at ss and 53.0 nA at ff in mode 0 (make supply, extracted leaves), against 5.8, 5.1 and 25.9 nA with the clamps to vss. A footer under Gm1's loads would remove most of the
+  rise and is not built.
 - Powered, the park and join devices hold their gates at vss with their sources at G, so their
   off current is far below the 0.17 nA of the minimum clamp to vss that they replace.
+- Gm1's tail returns before its loads at the exit, so G first rises towards vdd and then falls as
+  the loads return, pulling X and the inputs down through CH (startup at tt, mode 1, schematic
+  leaves with a stacked core: G 1.2 mV from vdd, X 49 mV from vss, design note 66). The order of
+  return is a change of the bias block or of Gm1's tail and is not made.
 
 ### Review of the change
 
@@ -229,11 +238,11 @@ One review by reading (the specification and this plan) found, most severe first
 | Finding | Severity | Taken up |
 |---|---|---|
 | With Gm2 cut and X parked high during the exit, Gm1 runs open-loop: its offset times its gain takes one G to vss, and X's fall couples through CH onto G | high | X is not parked; G's two sides are joined on pdi while the bias returns, and G's park lets go on pd |
-| CMFB_G's PMOS sense tails lose headroom at ss 1.08 V 0 C with G higher, worst in mode 1, where vref_g and Iq follow the mode | high | Every PMOS VSD of Gm1 and CMFB_G is read at ss 0 C at full scale in both modes; the stack count (4 or 8) and wider sense pairs (lower VSG) are the levers; thd200k and stb_cmfb at ss in mode 1 |
-| The G park acts before the footer at the pd entry | medium | The park is made slower than pdi's edge |
-| Gm2's mirror gates float while it is cut | medium | Mirror pull-ups on pdib |
+| CMFB_G's PMOS sense tails lose headroom at ss 1.08 V 0 C with G higher, worst in mode 1, where vref_g and Iq follow the mode | high | Read at ss 0 C in both modes at zero input with the last stack (design note 64: every PMOS saturated); at full scale ngspice found no operating point, and the stacks were not kept (notes 60-64) |
+| The G park acts before the footer at the pd entry | medium | The footer follows pd, so it cuts Gm2 before the long park lifts G |
+| Gm2's mirror gates float while it is cut | medium | Mirror pull-ups on pdib, the footer's gate |
 | Power-down current about doubles at ff 70 C | medium | Reported per corner in the supply table; a footer under Gm1's loads is not built |
-| Replica tracking and the threshold mismatch of short devices | medium | The replica is a stack of the core's own devices; Gm2's Iq under mismatch is read from the offset bench's samples |
-| G's room shrinks if Iq is cut later | low | The G room row holds whatever Iq is chosen |
-| The stack's internal nodes and the footer's drop | low | stb in both modes at every corner; the footer's size and drop stated |
-| Omissions: the drawn stacks, mode 1 figures, pd entry during hold | low | The leaves are redrawn; mode 1 runs; startup as the bench defines it |
+| Replica tracking and the threshold mismatch of short devices | medium | The stacks were not kept; the core and its replica are the long 0.15u/8u devices as before |
+| G's room shrinks if Iq is cut later | low | Room on G is listed as open with the figures of the benches; no row is added while the core is unchanged |
+| The stack's internal nodes and the footer's drop | low | The footer's size and drop are stated; stb in both modes at tt, ss and ff on the redrawn leaves |
+| Omissions: the drawn stacks, mode 1 figures, pd entry during hold | low | gm1, gm2 and swcap are redrawn with the power-down devices; startup as the bench defines it |

@@ -679,6 +679,26 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     estimated. The park must carry the leakage of Gm1's loads at G's parked level, 1.1 V at ff 70 C.
     A footer under Gm1's loads on pdib would remove most of it; not built.
 
+79. **The stacked cores not kept; the power-down state built on the 0.15u/8u core** (sign-off run of
+    signoff/abbisa.toml on ddf6025, extracted leaves; scratch stb reruns of its decks). No stack of
+    notes 60-64 held the locked rows in the cell, so the core, the vref_g replica, CMFB_G and Gm1's
+    loads are as before this change, and the power-down devices of notes 65-69 are built on them.
+    - The footer and the mirror pull-ups take their gate from a local inverter of pd, not of pdi:
+      with pdi the cell's operating point hangs on the bias block's ready timer (note 60), and at
+      the pd entry the footer then cuts Gm2 two gate delays before the G park can lift G.
+    - pm_loop fell to 43.3 deg at ss, mode 0 (45.1 deg before). Swapping each redrawn leaf back to
+      its earlier extraction in a scratch rerun gave 44.0 (gm2), 44.2 (gm1) and 43.5 deg (swcap):
+      the parks, the footer and the longer Gm2 rows each cost under 1 deg. Fix: Rz 2u/4u (about
+      1.7 MOhm), the vbr replica's own width. stb then gives pm_loop 51.1-66.1 deg over tt, ss and
+      ff in both modes (sign-off sims on the redrawn swcap); the stretch row pm_loop_fs falls to
+      29.2 deg at ff, mode 0 (37.2 deg with 2.5u), as note 39 found for a higher Rz.
+    - startup stopped at the ready release ('timestep too small' at the reference's node) at tt and
+      ff in mode 0 with the step capped at 200 ns (the sign-off run above); a 100 ns cap still
+      stopped at tt, a 50 ns cap passed it at tt and ff (scratch runs to 0.3 ms). The bench now caps
+      the step at 50 ns.
+    - offset now gives a figure at all 30 samples (0.131 nA at mean + 3 sigma): samples 10 and 15,
+      which stopped at the reference's node before (note 58), converge.
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
