@@ -66,14 +66,19 @@ supply: netlist layout
 FUNC_RUN ?= build/sim/func_tt
 STARTUP_RUN ?= build/sim/startup_tt_m0
 STB_RUNS ?= build/sim/stb_tt_m0 build/sim/stb_tt_m1
+PD_STARTUP_RUN ?= build/sim/startup_tt_m0
+PD_SUPPLY_RUN ?= build/sim/supply
 PM_POINTS ?= 9
 THD_SWEEP ?= doc/model_sweep.csv
-.PHONY: plots plot-func plot-startup plot-pm plot-thd
-plots: plot-func plot-startup plot-pm plot-thd
+.PHONY: plots plot-func plot-startup plot-pm plot-thd plot-powerdown
+plots: plot-func plot-startup plot-pm plot-thd plot-powerdown
 plot-func:
 	python3 doc/plot_func.py $(FUNC_RUN)
 plot-startup:
 	python3 doc/plot_startup.py $(STARTUP_RUN)
+plot-powerdown:
+	python3 doc/plot_powerdown.py startup $(PD_STARTUP_RUN)
+	python3 doc/plot_powerdown.py supply $(PD_SUPPLY_RUN)
 plot-pm:
 	python3 doc/stb_sweep.py $(STB_RUNS) --points $(PM_POINTS) --csv doc/loop_pm.csv
 	python3 doc/plot_pm.py doc/loop_pm.csv

@@ -351,10 +351,13 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
      - The grounded-source core leaves G 0.05-0.09 V above vss at ff 70 C, 33 mV on the peaks at
        ff 1.32 V 0 C; in power-down G is clamped onto vss and goes past it.
      - high
-     - Not fixed in this step (room on G is the plan's next step). G's least distance from each
-       rail is now printed by func, thd20k and thd200k.
-     - g_room_lo_mv and g_room_hi_mv in func, thd20k and thd200k (sign-off run).
-     - open (startup pending)
+     - Power-down: G is parked one NMOS VGS below vdd and Gm2 is cut by a footer (architecture
+       changes, "The power-down state"). Powered: four cores of stacked short NMOS were tried and
+       none held the rows in the cell (design notes 60-64); the core stays 0.15u/8u and room on G
+       waits for the CM loops with DC gain.
+     - g_room_lo_mv in func, thd20k and thd200k (sign-off run on ddf6025: 13.0 and 27.5 mV at ff);
+       startup at tt; ``make supply``.
+     - power-down fixed; room at full scale open (pending g-room)
    * - T6 noise at zero input in the sampling state only
      - The class-AB devices' shot noise at the signal, the hold state and the sampling-to-hold
        correlation are missing; by hand the 66 dB stretch row lies beyond this cell.
@@ -365,11 +368,14 @@ and the recentring first, then room on G (T5, T7, T10), then the CM loops with g
    * - T7 no guarded node on a rail, against R5
      - In power-down a gate can only be held by a device to a rail.
      - medium
-     - Taken with T5 in the next step: while powered no guarded node rests on a rail; in
-       power-down the guarded gates rest inside the rails through leakage devices. The guard is
-       not widened.
-     - startup and ``make supply`` (power-down rows).
-     - open (startup and datasheet-supply-pd-clock pending)
+     - G is held inside the rails by a long NMOS from vdd on pd that carries the leakage of Gm1's
+       loads; X, H and the inputs settle between leakages with the core cut. The guard is not
+       widened.
+     - ``make supply``: every power-down row has a figure at tt, ss and ff, G 223-243 mV below vdd
+       and X at least 394 mV from either rail at rest; startup at tt in both modes passes the guard
+       (settle_us 220 and 120 us), least distance at the pd exit 13 mV (G from vdd, mode 1) and
+       119 mV (X from vss) (sign-off sims, extracted leaves; ``doc/powerdown_startup.png``).
+     - fixed; power-down current at ff doubles (G5)
    * - T8 removing CMFB_G's error removes ss Iq
      - The ss THD margin rested partly on CMFB_G's static error (in-cell Iq x 1.4 at ss); at
        5.0 nA thd_20k read -53.3 dBc at ss.
