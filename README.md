@@ -37,7 +37,9 @@ Pins of `abbisa` (spice/abbisa.spice):
 
 Inside the cell, pdi from the bias block stays high after pd falls until a timer has run out
 (about 0.4 ms in mode 0 by design; the cell was ready ~0.2 ms after pd fell in a startup run at tt, design note 27), so the clock generator and the switches' power-down twin keep the cell
-in its resting state until the bias is back.
+in its resting state until the bias is back. In power-down a footer cuts Gm2's core from vss and
+a long NMOS from vdd on pd holds each G inside the rails, about 0.23 V below vdd, while G's two
+sides stay joined until the bias is back.
 
 ## Results
 

@@ -50,9 +50,9 @@ pins in this order.
 | Input amplitude | per input, mode 0 / mode 1 | 40 nA / 100 nA (full scale 80 nA / 200 nA differential peak at each side's limit) |
 | Input source | per input | current source, at least 1 GOhm, up to 20 fF |
 | Load | outp, outn | the input stage of the next cell (its X held near vref_x by its own loop) |
-| Mode change | | any time; the held level is back within one clock period in the start-up record at tt, mode 0 (`doc/startup.png`; the node guard voids that run, as G goes below vss around power-down (design note 49), so the row has no figure) |
+| Mode change | | any time; in the start-up records at tt both CM loops and the held level settle within 220 us (mode 0) and 120 us (mode 1) after each event (`doc/startup.png`); at ss and ff the CM errors stay outside the bench's +-10 mV, so the row has no figure there |
 | Process | | the rows are judged at tt, ss and ff (below); at the crossings of the ranges thd_20k misses at sf (-40.6 dBc), ff 1.32 V 0 C (-51.6 dBc) and ss 1.08 V 70 C (-54.7 dBc) (`doc/crossings.md`, make crossings, extracted leaves; design notes 52 and 53; that run predates the 5.0 nA reference at the pin and the recentred bias, and is not repeated) |
-| Power-down | pd = 1 | every branch off except the reference; the core stays in its resting state until the bias is back after pd falls (about 0.4 ms in mode 0 by design) |
+| Power-down | pd = 1 | every branch off except the reference; Gm2's core is cut from vss, G rests about 0.22-0.24 V below vdd on a long NMOS that carries the leakage of Gm1's loads, and X, H and the inputs rest between leakages (`doc/powerdown_supply.png`); the core stays in its resting state, with G's two sides joined, until the bias is back after pd falls (about 0.4 ms in mode 0 by design) |
 
 The benches drive clk through 10 kOhm with 5 ns edges, and feed each input from a current source
 with 1 GOhm and 20 fF.
@@ -160,6 +160,14 @@ name, and were not made again; the hold plot is from the CI run of 1ef3580.
 
   ![start-up](startup.png)
 
+- Guarded nodes around power-down: G, X, H and the inputs against both rails in the start-up
+  record at tt, mode 0, and at rest in the supply bench's power-down rows at tt, ss and ff
+  (`doc/powerdown_startup.png`, `doc/powerdown_supply.png`, `doc/plot_powerdown.py`):
+
+  ![power-down in start-up](powerdown_startup.png)
+
+  ![power-down at rest](powerdown_supply.png)
+
 - Hold phase at ff (1.32 V, 70 C): G holds while the next stage takes the sample; the held
   current rings for about 6 us as the load settles (`doc/hold_g.png`, `doc/plot_hold.py`, from
   the droop record of the CI run of 1ef3580):
@@ -172,12 +180,13 @@ The five core leaves are drawn in Magic by `layout/core.tcl` (`make layout`), cl
 KLayout DRC deck and matched in netgen LVS. Gm1's input pair and loads, the Gm2 sinh quad, and
 each CMFB sense pair are common-centroid; CH, Rz and S2 are mirror images on the two sides.
 
-Sizes are the bounding boxes of the GDS that `make layout` writes, read in KLayout:
+Sizes are the bounding boxes of the GDS that `make layout` writes, read in KLayout (build of
+90f6b71; gm1 and gm2 grew with the power-down devices):
 
 | Leaf | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
-| abbisa_gm1 | 41.5 | 30.1 | 1250 |
-| abbisa_gm2 | 61.1 | 15.5 | 946 |
+| abbisa_gm1 | 40.7 | 34.4 | 1401 |
+| abbisa_gm2 | 68.1 | 20.1 | 1365 |
 | abbisa_cmfb_g | 42.3 | 18.6 | 788 |
 | abbisa_cmfb_x | 57.1 | 16.4 | 937 |
 | abbisa_swcap | 37.8 | 17.6 | 663 |
