@@ -695,7 +695,13 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     - startup stopped at the ready release ('timestep too small' at the reference's node) at tt and
       ff in mode 0 with the step capped at 200 ns (the sign-off run above); a 100 ns cap still
       stopped at tt, a 50 ns cap passed it at tt and ff (scratch runs to 0.3 ms). The bench now caps
-      the step at 50 ns.
+      the step at 50 ns. All six runs (tt, ss, ff, both modes) then reach the end with no guarded
+      node outside the rails; at tt settle_us is 220 us (mode 0) and 120 us (mode 1), at ss and ff
+      the CM errors stay outside +-10 mV (sign-off sims of 430efed, extracted leaves). The least
+      distances (doc/plot_powerdown.py on those records): in power-down G rests 223-260 mV below
+      vdd and X at least 389 mV from either rail; at the pd exit G comes within 13 mV (tt, mode 1)
+      and 3.4 mV (ss, mode 0) of vdd as Gm1's tail returns before its loads (note 66), and X
+      within 107 mV of vss (ss).
     - offset now gives a figure at all 30 samples (0.131 nA at mean + 3 sigma): samples 10 and 15,
       which stopped at the reference's node before (note 58), converge.
 
