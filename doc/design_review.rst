@@ -266,7 +266,8 @@ with the specification only, before the leaves were drawn.
        reference at ~1.16 Iu (design note 42) centred the error over the corners (G -12.9 to
        +10.6 mV); a CMFB_G with DC gain is the listed next step. The case held at the sf crossing:
        the static error (-10 mV there) grows with the signal as the sense pairs compress, G's CM
-       falls 37 mV at full scale and thd20k reads -40.6 dBc (design note 52).
+       falls 37 mV at full scale and thd20k reads -40.6 dBc (design note 52), -37.0 dBc after
+       the recentring (make crossings on 1b86e99, design note 80).
      - stb_cmfb operating points; startup's +-10 mV criterion; thd20k at the crossings
        (``doc/crossings.md``).
      - open (pending)

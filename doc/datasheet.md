@@ -51,7 +51,7 @@ pins in this order.
 | Input source | per input | current source, at least 1 GOhm, up to 20 fF |
 | Load | outp, outn | the input stage of the next cell (its X held near vref_x by its own loop) |
 | Mode change | | any time; in the start-up records at tt both CM loops and the held level settle within 220 us (mode 0) and 120 us (mode 1) after each event (`doc/startup.png`); at ss and ff the CM errors stay outside the bench's +-10 mV, so the row has no figure there |
-| Process | | the rows are judged at tt, ss and ff (below); at the crossings of the ranges thd_20k misses at sf (-40.6 dBc), ff 1.32 V 0 C (-51.6 dBc) and ss 1.08 V 70 C (-54.7 dBc) (`doc/crossings.md`, make crossings, extracted leaves; design notes 52 and 53; that run predates the 5.0 nA reference at the pin and the recentred bias, and is not repeated) |
+| Process | | the rows are judged at tt, ss and ff (below); at the crossings of the ranges thd_20k misses at sf (-37.0 dBc) and ff 1.32 V 0 C (-47.9 dBc) (`doc/crossings.md`, make crossings on 1b86e99, extracted leaves; design notes 52, 53 and 80) |
 | Power-down | pd = 1 | every branch off except the reference; Gm2's core is cut from vss, G rests about 0.22-0.24 V below vdd on a long NMOS that carries the leakage of Gm1's loads, and X, H and the inputs rest between leakages (`doc/powerdown_supply.png`); the core stays in its resting state, with G's two sides joined, until the bias is back after pd falls (about 0.4 ms in mode 0 by design) |
 
 The benches drive clk through 10 kOhm with 5 ns edges, and feed each input from a current source

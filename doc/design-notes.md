@@ -705,6 +705,15 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     - offset now gives a figure at all 30 samples (0.131 nA at mean + 3 sigma): samples 10 and 15,
       which stopped at the reference's node before (note 58), converge.
 
+80. **thd20k at sf and at ff 1.32 V 0 C got worse** (make crossings on 1b86e99, extracted leaves;
+    doc/crossings.md): -37.0 dBc at sf and -47.9 dBc at ff 1.32 V 0 C, against -40.6 and -51.6 dBc
+    on 24dd778, before the 5.0 nA reference, the recentred bias of note 54, the power-down devices
+    and Rz 2u/4u. The recentring moved CMFB_G's static error about 2.5 mV lower at every corner,
+    which deepens sf's fall of G's common mode at full scale (note 52), and left G's low side at
+    ff under 4 UT (g-room). ss 1.08 V 70 C is now met (-56.5 dBc, -54.7 before). pm_loop holds at
+    every crossing (50.2-71.4 deg). Not mended here: both misses wait for the CM loops with DC gain
+    and linear sensing.
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
