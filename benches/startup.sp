@@ -33,9 +33,11 @@ Iinn 0 sn PWL(0 0 100u 0 110u -20n)
 .save v(vdd) v(clk) v(inp) v(inn) v(xip.xcore.xp) v(xip.xcore.xn) v(xip.gp) v(xip.gn) v.xref.vpin#branch
 + v(xip.vref_g) v(xip.vref_x) vamp#branch vamn#branch vinp#branch vinn#branch
 + v(pdp) v(xip.pdi) v(xip.xcore.hp) v(xip.xcore.hn)
-* Step capped at 50 ns: with a 100 ns or 200 ns cap ngspice stops ('timestep too small' at the
-* reference's node) where the ready chain releases the cell, at tt and ff in mode 0.
-.tran 50n 3.201m 0 50n
+* Step capped at 50 ns in mode 0: with a 100 ns or 200 ns cap ngspice stops ('timestep too small'
+* at the reference's node) where the ready chain releases the cell, at tt and ff. Mode 1 runs
+* through with 200 ns, in about half the time.
+.param step_cap={mode < 0.5 ? 50n : 200n}
+.tran 50n 3.201m 0 {step_cap}
 .control
 set num_threads=1
 run
