@@ -695,7 +695,8 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     - startup stopped at the ready release ('timestep too small' at the reference's node) at tt and
       ff in mode 0 with the step capped at 200 ns (the sign-off run above); a 100 ns cap still
       stopped at tt, a 50 ns cap passed it at tt and ff (scratch runs to 0.3 ms). The bench now caps
-      the step at 50 ns. All six runs (tt, ss, ff, both modes) then reach the end with no guarded
+      the step at 50 ns in mode 0; the mode 1 runs, which passed with 200 ns, keep it, so that CI
+      stays within 30 minutes (30 min 15 s with 50 ns in both modes, CI run of 69bd8da). All six runs (tt, ss, ff, both modes) then reach the end with no guarded
       node outside the rails; at tt settle_us is 220 us (mode 0) and 120 us (mode 1), at ss and ff
       the CM errors stay outside +-10 mV (sign-off sims of 430efed, extracted leaves). The least
       distances (doc/plot_powerdown.py on those records): in power-down G rests 223-260 mV below
