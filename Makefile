@@ -66,7 +66,6 @@ supply: netlist layout
 FUNC_RUN ?= build/sim/func_tt
 STARTUP_RUN ?= build/sim/startup_tt_m0
 STB_RUNS ?= build/sim/stb_tt_m0 build/sim/stb_tt_m1
-PD_STARTUP_RUN ?= build/sim/startup_tt_m0
 PD_SUPPLY_RUN ?= build/sim/supply
 PM_POINTS ?= 9
 THD_SWEEP ?= doc/model_sweep.csv
@@ -77,7 +76,7 @@ plot-func:
 plot-startup:
 	python3 doc/plot_startup.py $(STARTUP_RUN)
 plot-powerdown:
-	python3 doc/plot_powerdown.py startup $(PD_STARTUP_RUN)
+	python3 doc/plot_powerdown.py startup $(STARTUP_RUN)
 	python3 doc/plot_powerdown.py supply $(PD_SUPPLY_RUN)
 plot-pm:
 	python3 doc/stb_sweep.py $(STB_RUNS) --points $(PM_POINTS) --csv doc/loop_pm.csv

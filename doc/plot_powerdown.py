@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from plot_common import FIGSIZE, ROOT, describe, fail, finish, run_name
+from plot_common import FIGSIZE, ROOT, bench_folder, describe, fail, finish, run_name
 
 PD_ON_MS = 1.0
 PD_OFF_MS = 1.2
@@ -62,7 +62,7 @@ def startup(runs, out):
                              squeeze=False, gridspec_kw={"width_ratios": (3, 1.3, 2)})
     lines = []
     for row, run in zip(axes, runs):
-        folder = bench(run, "startup")
+        folder = bench_folder(run, "startup")
         corner, source = describe(folder)
         mode = "mode 1" if "mode_1" in folder.name else "mode 0"
         rec = read(folder / "startup_nodes.dat")
@@ -142,13 +142,6 @@ def supply(runs, out):
     axis.set_title("Power-down, zero input: G, X, H and inputs between the rails", fontsize=9)
     corners = "; ".join(dict.fromkeys(lines))
     finish(fig, [f"supply bench, power-down rows, {source_all}; {corners}", f"runs {', '.join(runs)}"], out)
-
-
-def bench(run, name):
-    decks = sorted((Path(run).resolve() / "spec" / name).glob("*/run.sp"))
-    if len(decks) != 1:
-        fail(f"{run}: {len(decks)} {name} runs, need one")
-    return decks[0].parent
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Tests of the parsing in tolerance/run.py (make tolerance) on the run folders and signoff
-output in tests/cases/tolerance/, and of its configuration against signoff/abbisa.toml."""
+output in tests/cases/tolerance/, and of its configuration against signoff/abbisa.toml. Those cases
+are written by hand, a few printed lines each, laid out and named as signoff sim writes them."""
 import importlib.util
 import math
 import shutil
