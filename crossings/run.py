@@ -17,7 +17,7 @@ BLOCK_DECKS = "benches/blocks"
 OUT = "build/crossings"
 DOC = "doc/crossings.md"
 JOBS = 6
-TIMEOUT_S = 1800
+TIMEOUT_S = 3900   # above the 60 minutes that crossings.toml gives thd20k
 
 # rows each bench must find
 EXPECTED_ROWS = {

@@ -3,8 +3,9 @@ Abbisa design review table
 
 One row per finding of the design reviews: the review of the plan (F1-F10), its second review
 (two cases), the review of the changes for the corners and the drawn core (C1-C8), and the
-second reading of the revised changes (D1-D6), and the review of the drawn and extracted cell
-(T1-T11). "Sign-off
+second reading of the revised changes (D1-D6), the review of the drawn and extracted cell
+(T1-T11), the review of the changes for room on G and the power-down state (G1-G9), and the
+findings on the crossings and the documents (X1-X2). "Sign-off
 run" is ``signoff run signoff/abbisa.toml`` in CI; its figures are in the README's results table.
 Every figure names its run and whether it comes from the schematic or the extracted layout.
 
@@ -124,7 +125,7 @@ Second review of the plan
      - Gm1 cannot sink a full-scale step and X runs toward a rail (55 mV from vdd at ss with a
        60 nA tail, func, schematic).
      - high
-     - Gm1 tail 75 nA; the project row x_step_margin holds X 100 mV from either rail.
+     - Gm1 tail 75 nA, in fingers of the vbp unit's width (as 5u fingers it gave 56-66 nA over the corners); the project row x_step_margin holds X 100 mV from either rail.
      - func at every corner (sign-off run).
      - shown
    * - 2 rows met only on the schematic
@@ -489,3 +490,29 @@ specification only, before the design work. The findings and what became of them
        startup as the bench defines it.
      - ``signoff run signoff/core.toml``.
      - fixed for the drawn leaves
+
+Findings on the crossings and the documents
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 8 26 26 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - State
+   * - X1 THD at ff 1.08 V 0 C
+     - -48.4 dBc: Gm1's tail in 5u fingers set CMFB_G's error, and G's CM fell at full scale.
+     - high
+     - Tail in unit fingers, vref_g feed 1u/12u (design note 81).
+     - thd20k at every crossing (``make crossings``).
+     - fixed
+   * - X2 documents said more than the runs
+     - Power-down rows rest on 1 TOhm shunts; mismatch and crossing misses unstated.
+     - medium
+     - Supply table, datasheet and pending say so.
+     - Reading; ``make supply``.
+     - fixed

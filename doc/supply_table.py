@@ -135,6 +135,12 @@ def main():
         "|| 50 fF output impedance. In power-down the bias block takes iref to vss through its clamp, so the reference still "
         "flows unless the application turns it off.",
         "",
+        "Every node of benches/supply.sp has 1 TOhm to ground (`.option rshunt=1e12`), without which ngspice found no "
+        "power-down operating point at ss. In power-down at tt and ss the nodes that float there are set by leakages well "
+        "below 1 pA, so this shunt, not the cell, decides where they rest: the power-down rows at tt and ss were taken with "
+        "it, and without it the current that the cell settles to at tt is higher, so these rows understate it. A chip has "
+        "no such shunt.",
+        "",
     ]
     DOC.write_text("\n".join(lines))
     print(f"wrote {DOC.relative_to(ROOT)}")

@@ -1,9 +1,9 @@
 # SIZES
 # Schematic W and L in um, and the number of equal unit devices each is drawn as.
 set gm1_size {
-    tail  {w 15   l 4    units 3}
+    tail  {w 15   l 4    units 15}
     pair  {w 6    l 2    units 2}
-    fixed {w 3    l 4    units 3}
+    fixed {w 4    l 4    units 4}
     trim  {w 1    l 5    units 1}
     moved {w 2    l 4    units 2}
     park  {w 0.15 l 10   units 1}
@@ -159,11 +159,10 @@ proc gm1_draw {} {
     set T $gm1_track
     set E $gm1_edge
 
-    # Load rows start at x = 0. Fixed XM4 (A) and XM5 (B) have three units each, so they are
-    # crossed over two rows (BAB over ABA) and each row ends in a trim unit, XM12 over XM13,
-    # which balances the fixed units' remaining offset between the rows.
-    set ft1 {{fixed ft1_d0 0} {fixed xm5a 0} {fixed xm4a 0} {fixed xm5b 1} {trim xm12 1} {trim ft1_d5 1}}
-    set ft2 {{fixed ft2_d0 0} {fixed xm4b 0} {fixed xm5c 0} {fixed xm4c 1} {trim xm13 1} {trim ft2_d5 1}}
+    # Load rows start at x = 0. Fixed XM4 (A) and XM5 (B) have four units each, crossed over two
+    # rows (BABA over ABAB, one centroid), and each row ends in a trim unit, XM12 over XM13.
+    set ft1 {{fixed ft1_d0 0} {fixed xm5a 0} {fixed xm4a 0} {fixed xm5b 1} {fixed xm4d 1} {trim xm12 1} {trim ft1_d5 1}}
+    set ft2 {{fixed ft2_d0 0} {fixed xm4b 0} {fixed xm5c 0} {fixed xm4c 1} {fixed xm5d 1} {trim xm13 1} {trim ft2_d5 1}}
 
     # Moved loads: two units for each of XM6, XM7 (gp stack) and XM10, XM11 (gn stack), every
     # device common-centroid over two rows. The lower device of each column has its inner node
@@ -225,11 +224,32 @@ proc gm1_draw {} {
 
 
     # pair XM2 (A), XM3 (B) in ABBA with end dummies, well on t, at the right edge;
-    # tail XM1 as three units, well on vdd, beside it
+    # tail XM1 as fifteen units of the vbp diode's own width, well on vdd, beside it, in two
+    # rows that face their gates across one vbp track: eight units below with their drains on t's
+    # track under the band, seven above with theirs on a t track over the block
     set pw [expr {2 * $gm1_cell(pair,hw)}]
     set tw [expr {2 * $gm1_cell(tail,hw)}]
+    set ntail [dict get $::gm1_size tail units]
+    set tcols [expr {($ntail + 1) / 2}]
+    set tails_a {}
+    set tails_b {}
+    set row_a {}
+    set row_b {}
+    for {set i 0} {$i < $ntail} {incr i} {
+        set flip [expr {$i % $tcols >= $tcols / 2}]
+        if {$i < $tcols} {
+            lappend tails_a xm1_$i
+            lappend row_a [list tail xm1_$i $flip]
+        } else {
+            lappend tails_b xm1_$i
+            lappend row_b [list tail xm1_$i $flip]
+        }
+    }
+    set tails [concat $tails_a $tails_b]
     set xpair [gm1_snap [expr {$xgp + 0.7 - 6 * $pw}]]
-    set xtail [expr {$xpair - $gm1_wellgap - 3 * $tw}]
+    set xtail [expr {$xpair - $gm1_wellgap - $tcols * $tw}]
+    # t's spine from the upper t track down to the band's, in the gap between the two wells
+    set xts [gm1_snap [expr {$xpair - $gm1_wellgap / 2.0}]]
     # the vdd spine left of everything, on the rail's first via
     set xvddp [gm1_snap [expr {min($xtail, $xvbn) - $T}]]
     set xleft [expr {$xvddp - 0.5}]
@@ -238,18 +258,27 @@ proc gm1_draw {} {
     set yband [expr {$yt1 + $E}]
     set ypair_top [gm1_row {{pair pair_d0 0} {pair xm2a 0} {pair xm3a 0} {pair xm3b 1} {pair xm2b 1} {pair pair_d5 1}} \
                        $xpair $yband 0]
-    set ytail_top [gm1_row {{tail xm1a 0} {tail xm1b 0} {tail xm1c 1}} $xtail $yband 0]
+    set ytail_a [gm1_row $row_a $xtail $yband 0]
+    set xtail_a $gm1_row_right
+    set yvbp [expr {$ytail_a + $E}]
+    set ytail_top [gm1_row $row_b $xtail [expr {$yvbp + $E}] 1]
+    set xtail_b $gm1_row_right
+    # one well over both rows and the vbp channel between them (NW.b)
+    rect nwell [expr {$xtail - 0.6}] [expr {$yband - 0.31}] [expr {$xtail_a + 0.31}] [expr {$ytail_top + 0.31}]
+    set yt2 [expr {$ytail_top + $E}]
     set yhn [expr {$ypair_top + $E}]
     set yhp [expr {$yhn + $T}]
-    set yvbp [expr {$ytail_top + $E}]
-    set yvdd [expr {$yvbp + 0.8}]
+    set yvdd [expr {max($yt2, $yhp) + 0.8}]
 
     # DUMMIES AND TIES
     foreach d {mv2_d0 mv2_d5 mv1_d0 mv1_d5 ft2_d0 ft2_d5 ft1_d0 ft1_d5 pair_d0 pair_d5} {
         gm1_dummy $d
     }
-    foreach d {xm7a xm7b xm11a xm11b xm12 xm13 xm4a xm4b xm4c xm5a xm5b xm5c
-               xm2a xm2b xm3a xm3b xm1a xm1b xm1c} {
+    foreach d {xm7a xm7b xm11a xm11b xm12 xm13 xm4a xm4b xm4c xm4d xm5a xm5b xm5c xm5d
+               xm2a xm2b xm3a xm3b} {
+        gm1_tie $d S
+    }
+    foreach d $tails {
         gm1_tie $d S
     }
 
@@ -262,9 +291,9 @@ proc gm1_draw {} {
     rect metal1 [expr {$xft_r - 0.08}] $yft2 [expr {$xft_r + 0.08}] $yft1
     gm1_rail $yvss $xleft $xright
 
-    # vdd: the tail ring's outer sides up to the rail
-    foreach x [list $xtail [expr {$xtail + 3 * $tw}]] {
-        rect metal1 [expr {$x - 0.08}] [expr {$ytail_top - 0.08}] [expr {$x + 0.08}] $yvdd
+    # vdd: both tail rows' outer ring sides up to the rail
+    foreach x [list $xtail $xtail_a $xtail_b] {
+        rect metal1 [expr {$x - 0.08}] [expr {$ytail_a - 0.08}] [expr {$x + 0.08}] $yvdd
     }
     gm1_rail $yvdd $xleft $xright
 
@@ -290,23 +319,26 @@ proc gm1_draw {} {
 
     # CHANNEL UNDER THE FIXED ROWS: vbn, gp, gn
     gm1_net $yvbn3 {xm6a G xm10a G xm11a G xm7a G} [list $xvbn]
-    gm1_net $ygn3 {xm5c D xm13 D} [list $xgn]
+    gm1_net $ygn3 {xm5c D xm5d D xm13 D} [list $xgn]
     gm1_net $ygp3 {xm4b D xm4c D} [list $xgp]
     foreach y [list $yvbn5 $yvbn3] { via via2 $xvbn $y }
     wire metal2 $gm1_stub $xvbn $yvbn5 $xvbn $yvbn3
 
     # CHANNEL BETWEEN THE FIXED ROWS: vbias
-    gm1_net $yvbias {xm4a G xm4b G xm4c G xm5a G xm5b G xm5c G xm12 G xm13 G} [list $xleft]
+    gm1_net $yvbias {xm4a G xm4b G xm4c G xm4d G xm5a G xm5b G xm5c G xm5d G xm12 G xm13 G} [list $xleft]
 
     # CHANNEL UNDER THE BAND: t, gp, gn
-    gm1_net $ygp1 {xm4a D xm12 D xm2a D xm2b D} [list $xright $xgp]
+    gm1_net $ygp1 {xm4a D xm4d D xm12 D xm2a D xm2b D} [list $xright $xgp]
     gm1_net $ygn1 {xm5a D xm5b D xm3a D xm3b D} [list $xright $xgn]
     foreach y [list $ygpp $ygpm $ygp3 $ygp1] { via via2 $xgp $y }
     foreach y [list $ygnp $ygnm $ygn3 $ygn1] { via via2 $xgn $y }
     wire metal2 $gm1_stub $xgp $ygpp $xgp $ygp1
     wire metal2 $gm1_stub $xgn $ygnp $xgn $ygn1
 
-    gm1_net $yt1 {xm1a D xm1b D xm1c D} [list $xpair]
+    gm1_net $yt1 [concat {*}[lmap d $tails_a {list $d D}]] [list $xpair]
+    gm1_net $yt2 [concat {*}[lmap d $tails_b {list $d D}]] [list $xts]
+    foreach y [list $yt1 $yt2] { via via2 $xts $y }
+    wire metal2 $gm1_stub $xts $yt1 $xts $yt2
     # t onto the corner of the pair's ring, which ties its well
     via via2 $xpair $yt1
     via via1 $xpair $yband
@@ -315,7 +347,7 @@ proc gm1_draw {} {
     # CHANNEL OVER THE BAND: pair gates, tail gates
     gm1_net $yhp {xm2a G xm2b G} [list $xright]
     gm1_net $yhn {xm3a G xm3b G} [list $xright]
-    gm1_net $yvbp {xm1a G xm1b G xm1c G} [list $xleft]
+    gm1_net $yvbp [concat {*}[lmap d $tails {list $d G}]] [list $xleft]
 
     # PORTS
     set h [expr {$gm1_bus / 2.0}]

@@ -4,11 +4,11 @@
 * ~20% from VDS = VGS to the X level (~50% at ff 70 C, where VGS ~ 0.05 V); W ratios miss by up to 30%,
 * L ratios by several times. So two cascodes hold the root's units at one VDS, the vbias reference is
 * one unit with its drain at the X level, and ratios are series stacks or PMOS (L-scaled within 4%).
-* vref_g: 6 Gm2 core devices (w=0.15u l=8u) in series at ~Iu/2.5: the core, drain at X, takes ~14 nA at tt.
+* vref_g: 6 Gm2 core devices (w=0.15u l=8u) in series at ~Iu/3: the core, drain at X, takes ~12 nA at tt.
 * vbr: 6 Rz devices (w=2u l=4u) in series at Ir = Iu/2 from vref_x: Rz = UT/(6*Ir) in weak inversion.
 * vref_x: PMOS diodes to vss at Ir, 1 leg in mode 0, 10 in mode 1: the same density in both modes.
 * Logic: own inverters. Off NMOS switches are minimum size (least off current here), PMOS switches long.
-* Current from vdd besides iref, by design: Iu + 1.31 Iu + Iu/2.5 + Iu/2 = 3.2 Iu (16 nA in mode 0).
+* Current from vdd besides iref, by design: Iu + 1.31 Iu + Iu/3 + Iu/2 = 3.1 Iu (16 nA in mode 0).
 * The pin sits at two NMOS VGS (0.08-0.38 V): a reference source of 1 GOhm would lose 2-8% of iref there.
 * pdi, the core's power-down, stays high after pd falls until the bias is back: a PMOS unit on vbp at
 * ~Iu/8 charges a cap_cmim (~0.3 pF) from 0, an inverter with a long PMOS detects it, pdi = pd OR NOT ready.
@@ -43,7 +43,7 @@ XM25 vbp pd r vdd sg13_lv_pmos w=0.5u l=1u ng=1           ; pd cut of the root: 
 XM26 vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1          ; vbp diode, one PMOS unit at Iu
 XM27 vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1        ; pd: pulls vbp to vdd, every PMOS source off
 XM28 d vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1            ; vbias feed, one PMOS unit: Iu into the reference
-XM29 d vbp vdd vdd sg13_lv_pmos w=1u l=13u ng=1           ; vbias feed, ~Iu/3.2: sets CMFB_G's static error (+0.5 mV tt, +8.1 mV ss), and G's CM rise at full scale grows with it (design note 54)
+XM29 d vbp vdd vdd sg13_lv_pmos w=1u l=13u ng=1           ; vbias feed, ~Iu/3.2: sets CMFB_G's static error (+3.5 mV tt, +1.6 mV ss with Gm1's tail in unit fingers, design note 81), and G's CM rise at full scale grows with it (design note 54)
 XM30 d vbias vss vss sg13_lv_nmos w=1u l=4u ng=1          ; vbias reference: one unit, the sinks' own geometry, drain d near the X level like theirs
 XM31 vbias vbias d d sg13_lv_pmos w=1u l=16u ng=1         ; level shift d -> vbias, ~0.25 V at ~Iu/8 (bulk d: no body effect); vref_x - vbias is ~0.24 V at all corners
 XM32 vbias vbias nd1 vss sg13_lv_nmos w=1u l=4u ng=1      ; level shifter's sink, unit 1 of 8 in series (~Iu/8); a weak loop (gain ~2), no capacitor needed
@@ -54,7 +54,7 @@ XM36 nd4 vbias nd5 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink
 XM37 nd5 vbias nd6 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 6 of 8
 XM38 nd6 vbias nd7 vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 7 of 8
 XM39 nd7 vbias vss vss sg13_lv_nmos w=1u l=4u ng=1        ; level shifter's sink, unit 8 of 8
-XM40 vref_g vbp vdd vdd sg13_lv_pmos w=1u l=10u ng=1      ; vref_g feed, ~Iu/2.5: Iq ~28 nA at tt (block bench); a smaller G DM at full scale compresses CMFB_G's sense pairs less (ss THD, design note 54)
+XM40 vref_g vbp vdd vdd sg13_lv_pmos w=1u l=12u ng=1      ; vref_g feed, ~Iu/3: with Gm1's tail in unit fingers G's CM at ff rose 17 mV and Iq with it, and 1u/10u left pm_loop 40.5 deg at ff mode 0 (design note 81); a smaller G DM at full scale compresses CMFB_G's sense pairs less (ss THD, note 54)
 XM41 vref_g vref_g ng1 vss sg13_lv_nmos w=0.15u l=8u ng=1 ; vref_g diode, Gm2 core device 1 of 6 in series: the core's W and L, stacked: the core at 7.5 nA
 XM42 ng1 vref_g ng2 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 2 of 6 (the core's W and L: NMOS W or L ratios miss here)
 XM43 ng2 vref_g ng3 vss sg13_lv_nmos w=0.15u l=8u ng=1       ; vref_g diode, core device 3 of 6

@@ -10,7 +10,7 @@ Each change was made on a simulation named in `doc/design-notes.md`.
 | `abbisa_cmfb_x` ports | ... vref_x vbp vbx phi1e | ... vref_x vbp vbx **phi2** | vbx sits about \|Vgs,p\| below vdd, where an NMOS switch is off: the hold switch is a PMOS, on while phi2 is low (sampling and the non-overlap gaps), off in hold (note 6). |
 | `abbisa_swcap` ports | ... phi1 phi1e phi2 vbr | ... phi1 phi1e phi2 vbr **pd** | In power-down the cell rests in its sampling state (phi1, phi1e on); an NMOS on pd beside S4 joins inp to inn, so an input current still circulates (design note 22). |
 | `abbisa_core` ports | ... vbn vbn2 vbx vbx2 | ... vbn vbn2 vbx vbx2 **pd** | Carries pd to Gm1 and the switches. In abbisa_core, vbn and vbx are the CMFB outputs (driving side), vbn2 and vbx2 the driven side; gp, gn are Gm1's outputs, gp2, gn2 Gm2's inputs. |
-| Gm1 tail | ~60 nA | 75 nA (15 units) | A full-scale step (net 80 nA into X at the start of sampling) drove X within 55 mV of vdd at ss with 60 nA (func, ss); 75 nA keeps X's DM peak near 0.2 V (scratch run of func at ss). |
+| Gm1 tail | ~60 nA | 75 nA (15 fingers of the 1u/4u vbp unit) | A full-scale step (net 80 nA into X at the start of sampling) drove X within 55 mV of vdd at ss with 60 nA (func, ss). The tail was first drawn as three 5u fingers, which gave 11.2-13.4 units over the corners (55.6-66.0 nA); that spread set CMFB_G's static error and with it THD at ff 1.08 V 0 C and sf. Fingers of the unit's own width give 15.0-15.1 units, with 4.75 fixed-load units a side (design note 81). |
 | Rz | ~(1 + (C_X + C_G)/CH)/gm1 | 2.5u/4u, ~1.4 MOhm in mode 0 | First ~1/gm1 (5u/4u, 0.7 MOhm): above the Rz-CH zero the loop gain flattens at about gm2*Rz, and at 1.5/gm1 the first Gm2 crossed at its high poles at full scale (stb: 39 deg at tt). On the extracted leaves 0.7 MOhm left a right-half-plane zero near 0.7 MHz at zero input (41 deg at ss); 1.4 MOhm gives 56-77 deg (design note 31). |
 | vref_g | equal in both modes | follows the mode | vref_g sets Gm2's Iq through the G common mode; Iq is x10 in mode 1 like every other current. |
 | Gm2 Iq | 15-20 nA | 27.3-29.7 nA over tt, ss, ff (gm2 block bench) | A smaller G DM at full scale compresses CMFB_G's sense pairs less, and that compression with CMFB_G's lag sets THD at ss; the step of func at ss also asks about 25 nA in the cell. Power 223.1 nW at tt (the recount below, design note 54). |
@@ -79,7 +79,7 @@ and the nets between the leaves carry estimated wire loads sized from this floor
 | Cell | Placement and matching |
 |---|---|
 | `abbisa_swcap` | The centre of the core. CH+ and CH- side by side as mirror images about the cell's axis, Rz+ and Rz- beside them, mirrored too. S1-S4 and the S2 dummies in one row above, mirrored, so that X, H and G carry equal parasitics on both sides. The G join sits on the cell's axis between the Rz pair and the S4 twin, each terminal on Metal3 to its own CH plate. |
-| `abbisa_gm1` | Left of swcap, facing H and G. Input pair split into unit fingers in a common-centroid row (ABBA), dummies at the row ends; the NMOS load pairs (fixed and moved) common-centroid in their own rows; the tail beside the pair; the two G parks side by side, mirrored, in a row of their own under the moved loads. |
+| `abbisa_gm1` | Left of swcap, facing H and G. Input pair split into unit fingers in a common-centroid row (ABBA), dummies at the row ends; the NMOS load pairs (fixed and moved) common-centroid in their own rows; the tail beside the pair, fifteen 1u units in two rows that face their gates across the vbp track; the two G parks side by side, mirrored, in a row of their own under the moved loads. |
 | `abbisa_gm2` | Right of swcap, facing G and X. The four core devices in one row as ABBA (the two gp devices outside, the two gn devices inside) between dummies, the fixed sinks below them; the PMOS mirrors as mirror images about the core's axis, the CM pair and the fixed sinks as adjacent pairs, each row with end dummies. The footer and the pd inverter's NMOS follow the core row's right-hand dummy, the mirror pull-ups sit between the two diodes. |
 | `abbisa_cmfb_g` | Below gm1, on G and vbn. Each sense pair common-centroid, the diode stack beside the vbn port. |
 | `abbisa_cmfb_x` | Below gm2, on X and vbx. Each sense pair common-centroid; the vbx hold capacitor and its switch next to the vbx port. |

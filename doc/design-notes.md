@@ -715,6 +715,57 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
     every crossing (50.2-71.4 deg). Not mended here: both misses wait for the CM loops with DC gain
     and linear sensing.
 
+81. **thd20k -48.4 dBc at ff 1.08 V 0 C** (limit -55; thd20k at the new crossing ff_1v08_0c, signoff sim
+    of crossings/crossings.toml on bd87caf, extracted leaves: -48.388 dBc, hd3 -55.7 dBc, G's low
+    side 29.3 mV; the first such run took longer than signoff's 30 minutes beside six other runs, and
+    the crossing's thd20k now has `minutes = 60`). Operating points of thd20k's
+    deck in the sampling state with DC inputs (scratch, extracted leaves) show the mechanism of sf
+    (note 52), not a G level alone: at ff 1.08 V 0 C G's common mode sits 16.6 mV below vref_g at zero
+    input and falls to 25.9 mV below it at 40 nA a side, where G's low side comes to 47 mV; at ff
+    1.32 V 70 C it sits 18.6 mV below and rises to 3.1 mV above. CMFB_G's static error e followed the
+    PMOS corner (fast PMOS: -13.6 to -18.6 mV, slow PMOS: +6.4 to +8.5 mV), and the device currents
+    (the same operating points on the schematic leaves) placed it in Gm1's tail: three 5u fingers on
+    the 1u/4u vbp unit gave 11.2 to 13.4 units over the corners (55.6 nA at ff 1.08 V 0 C, 66.0 nA at
+    ss), while the fixed loads held their ratio to the vbias reference within 5 % and CMFB_G's tails
+    theirs to the unit within 1 %.
+    - Attempt 1, more Iq (vref_g feed XM40 1u/8u instead of 1u/10u, G higher and its swing smaller):
+      thd20k -45.9 dBc at ff 1.08 V 0 C, hd3 -48.3 dBc, G's low side 33.5 mV (scratch run of the
+      crossing's deck, extracted leaves). Not kept.
+    - Attempt 2, core and vref_g replica 0.15u/12u (G about 12 mV higher at the same Iq): -46.1 dBc,
+      hd3 -62.9 dBc, G's low side 26.0 mV (as attempt 1). Not kept.
+    - Attempt 3, kept: Gm1's tail in fingers of the vbp unit's own width (1u/4u). Thirteen fingers
+      (65 nA) first, edited into the extracted netlist: e at zero input came to -1.1 to +8.1 mV over
+      the corners of the table below, and thd20k (scratch runs of the crossing's deck) to -61.2 dBc at
+      ff 1.08 V 0 C (G's low side 88.4 mV), -60.9 dBc at ss (-57.2 before) and -75.4 dBc at sf (-37.0
+      before). Drawn, it left pm_loop at 40.5 deg at ff, mode 0 (stb, sign-off sim; crossover
+      0.82 MHz): G's CM at ff rose 17.5 mV toward vref_g and the core's current about 1.6 times, and
+      the loop gain flattens at gm2*Rz above the Rz-CH zero (note 20). Reruns of the stb decks with
+      the bias edited (scratch): the vref_g feed XM40 1u/12u instead of 1u/10u gave 49.0, 52.4 and
+      59.8 deg at ff, ss and tt in mode 0 (1u/11u: 44.8 deg at ff); the vbias feed XM29 1u/11u
+      instead gave 52.5 deg at ff but 49.1 deg at ss and would take sf's e negative again. With
+      thirteen fingers func at ss was voided, inn 20 mV above vdd on the full-scale step (with XM40
+      1u/10u and 1u/12u alike; the tail gives 64 nA at ss, 66 nA before), the case of note 19.
+    - Built: fifteen fingers (75 nA, the plan's 15 units), one more fixed-load unit a side (XM4 and
+      XM5 four units each, 4.75 units with the trim), which keeps e where thirteen fingers put it,
+      and XM40 1u/12u. The tail gives 15.0 to 15.1 units at every corner of the table (schematic
+      operating points). Scratch reruns on the extracted netlist: func at ss keeps inn 191 mV below
+      vdd (x_margin 291 mV); stb gives 49.9, 58.3 and 65.6 deg at ff, ss and tt in mode 0 and 69.0,
+      62.2 and 66.2 deg in mode 1. e and G's low side (operating points of thd20k's deck, sampling
+      state, DC inputs, extracted leaves; before is bd87caf):
+
+    | Corner | e at 0, before / built | e at 40 nA a side, before / built | G's low side at 40 nA, before / built |
+    |---|---|---|---|
+    | tt | -0.8 / +3.5 mV | -1.8 / +7.8 mV | 138.7 / 140.5 mV |
+    | ss | +6.4 / +1.6 mV | +13.0 / +4.4 mV | 259.3 / 230.5 mV |
+    | ff | -18.6 / -0.5 mV | +3.1 / +21.3 mV | 40.2 / 54.9 mV |
+    | ff 1.08 V 0 C | -16.6 / +6.2 mV | -25.9 / +13.0 mV | 47.3 / 104.9 mV |
+    | ff 1.32 V 0 C | -16.5 / +6.4 mV | -26.4 / +13.0 mV | 48.4 / 106.6 mV |
+    | sf | -13.6 / -1.4 mV | -48.9 / -3.8 mV | 84.3 / 155.3 mV |
+    | fs | +8.5 / +8.1 mV | +15.4 / +16.1 mV | 132.3 / 119.1 mV |
+
+      Gm1 is redrawn with the tail in two rows of 1u units that face their gates across the vbp
+      track, and a fourth fixed unit in each fixed row (2307 um2, 1401 before), clean in DRC and LVS.
+
 ## CI time
 
 The extracted leaves made each transient about 1.45 times slower (droop at ff: 97 s against 67 s
