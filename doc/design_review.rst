@@ -268,7 +268,9 @@ with the specification only, before the leaves were drawn.
        +10.6 mV); a CMFB_G with DC gain is the listed next step. The case held at the sf crossing:
        the static error (-10 mV there) grows with the signal as the sense pairs compress, G's CM
        falls 37 mV at full scale and thd20k reads -40.6 dBc (design note 52), -37.0 dBc after
-       the recentring (make crossings on 1b86e99, design note 80).
+       the recentring (make crossings on 1b86e99, design note 80). Most of the corner spread came
+       from Gm1's tail drawn in 5u fingers; in unit fingers the error lies within -1.4 to +8.1 mV
+       over the corners and sf reads -63.9 dBc (make crossings on 6850e1f, design note 81).
      - stb_cmfb operating points; startup's +-10 mV criterion; thd20k at the crossings
        (``doc/crossings.md``).
      - open (pending)

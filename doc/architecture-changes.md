@@ -13,7 +13,7 @@ Each change was made on a simulation named in `doc/design-notes.md`.
 | Gm1 tail | ~60 nA | 75 nA (15 fingers of the 1u/4u vbp unit) | A full-scale step (net 80 nA into X at the start of sampling) drove X within 55 mV of vdd at ss with 60 nA (func, ss). The tail was first drawn as three 5u fingers, which gave 11.2-13.4 units over the corners (55.6-66.0 nA); that spread set CMFB_G's static error and with it THD at ff 1.08 V 0 C and sf. Fingers of the unit's own width give 15.0-15.1 units, with 4.75 fixed-load units a side (design note 81). |
 | Rz | ~(1 + (C_X + C_G)/CH)/gm1 | 2.5u/4u, ~1.4 MOhm in mode 0 | First ~1/gm1 (5u/4u, 0.7 MOhm): above the Rz-CH zero the loop gain flattens at about gm2*Rz, and at 1.5/gm1 the first Gm2 crossed at its high poles at full scale (stb: 39 deg at tt). On the extracted leaves 0.7 MOhm left a right-half-plane zero near 0.7 MHz at zero input (41 deg at ss); 1.4 MOhm gives 56-77 deg (design note 31). |
 | vref_g | equal in both modes | follows the mode | vref_g sets Gm2's Iq through the G common mode; Iq is x10 in mode 1 like every other current. |
-| Gm2 Iq | 15-20 nA | 27.3-29.7 nA over tt, ss, ff (gm2 block bench) | A smaller G DM at full scale compresses CMFB_G's sense pairs less, and that compression with CMFB_G's lag sets THD at ss; the step of func at ss also asks about 25 nA in the cell. Power 223.1 nW at tt (the recount below, design note 54). |
+| Gm2 Iq | 15-20 nA | 22.9-25.3 nA over tt, ss, ff (gm2 block bench; vref_g feed 1u/12u, design note 81) | A smaller G DM at full scale compresses CMFB_G's sense pairs less, and that compression with CMFB_G's lag sets THD at ss; the step of func at ss also asks about 25 nA in the cell. Power 235.2 nW at tt with Gm1's tail in unit fingers (the recount below, design notes 54 and 81). |
 | Gm2 core | (not sized) | 0.15u/8u, mirrors 0.5u/1u | Weak inversion up to the peaks at the G levels Gm1's loads allow (design notes 7, 8b, 8c). |
 
 ## Changes for the corners and the drawn core
@@ -107,7 +107,7 @@ changes sign with e (design note 54), so the lever is the static error, not the 
 | 83751bc at 5.0 nA | 21.2 | +10.9 mV | +5.2 | -53.3 | 216.4 |
 | XM29 1u/10u | 21.2 | +2.4 mV | +1.2 | -59.9 | 210.1 |
 | XM29 1u/10u, XM40 1u/15u | 18.5 | +3.0 mV | not run | -56.1 | 207.9 |
-| XM29 1u/13u, XM40 1u/10u (built) | 27.3 | +8.1 mV | +3.7 | -57.1 | 223.1 |
+| XM29 1u/13u, XM40 1u/10u (built until design note 81) | 27.3 | +8.1 mV | +3.7 | -57.1 | 223.1 |
 | (a) G's CM at vref_g, CM rise within ±3 mV at full scale | 13 or more | 0 | ±1.9 at most | -57 (model) | ~205 + 12 |
 | (b) as (a), sense pairs' offset at -2 sigma (-3.1 mV) | 13.6 or more | -3.1 mV | ±1.9 at most | -57 (model) | ~206 + 12 |
 

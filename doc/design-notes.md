@@ -765,6 +765,17 @@ from the schematic netlists (xschem), in ngspice 45, at the corner named; "block
 
       Gm1 is redrawn with the tail in two rows of 1u units that face their gates across the vbp
       track, and a fourth fixed unit in each fixed row (2307 um2, 1401 before), clean in DRC and LVS.
+    - Results on the built netlist (extracted leaves): thd20k is met at all nine crossings, -56.3 dBc
+      at worst (fs; -58.9 before), -58.2 dBc at ff 1.08 V 0 C, -62.0 at ff 1.32 V 0 C, -63.9 at sf
+      and -58.0 at tt 1.08 V 70 C (-67.1 before) (make crossings on 6850e1f). At the locked corners
+      thd20k reads -59.9 dBc at tt (-71.3 before), -58.7 at ss (-57.2) and -73.0 at ff (-65.9), with
+      G's low side 111.5, 197.9 and 39.4 mV over the records; pm_loop 49.7-68.1 deg, pm_cmfb_g
+      50.7-103.6 deg, power 235.2 nW at tt, func within -0.47 % at every corner, droop 0.197 nA at
+      ff, and model_thd +1.9 dB at tt (met; -20.9 dB before), so the planted model fault is caught
+      again (CI run on a fresh clone of c30e205). Missed and listed: hold_settle 9.9-14.0 us
+      (8.35-10.9 before) and the stretch row pm_loop_fs, 19.9 deg at ff mode 0 (29.2 before), where
+      G's CM, and gm2 with it, now stands higher at ff. thd20k now runs about 51 minutes at each
+      corner beside the other benches (1238 s before), so the sign-off gives it 90 minutes.
 
 ## CI time
 
