@@ -274,11 +274,8 @@ proc gm1_draw {} {
     foreach d {mv2_d0 mv2_d5 mv1_d0 mv1_d5 ft2_d0 ft2_d5 ft1_d0 ft1_d5 pair_d0 pair_d5} {
         gm1_dummy $d
     }
-    foreach d {xm7a xm7b xm11a xm11b xm12 xm13 xm4a xm4b xm4c xm4d xm5a xm5b xm5c xm5d
-               xm2a xm2b xm3a xm3b} {
-        gm1_tie $d S
-    }
-    foreach d $tails {
+    foreach d [concat {xm7a xm7b xm11a xm11b xm12 xm13 xm4a xm4b xm4c xm4d xm5a xm5b xm5c xm5d
+                       xm2a xm2b xm3a xm3b} $tails] {
         gm1_tie $d S
     }
 

@@ -1,7 +1,7 @@
 * Abbisa Gm1: weak-inversion PMOS differential pair, inverting from each H to the G of that side.
 * Output G drives the Gm2 sinh core gates and CH (Gm1's Miller capacitor in both phases).
 * Iu = 5 nA in mode 0 (x10 in mode 1); unit PMOS source w=1u l=4u on vbp, unit NMOS sink w=1u l=4u on vbias.
-* Each load is a fixed part (5.25 unit fingers on vbias) and a part that CMFB_G moves (3x its diode, ~7 nA): only
+* Each load is a fixed part (4.75 unit fingers on vbias) and a part that CMFB_G moves (3x its diode, ~7 nA): only
 * the moved part sets the CM loop's gain, so CMFB_G crosses over well below its vbn pole.
 .subckt abbisa_gm1 vdd vss hp hn gp gn vbp vbias vbn pd
 XM1 t vbp vdd vdd sg13_lv_pmos w=15u l=4u ng=15    ; tail 15 Iu = 75 nA in fingers of the vbp unit's own 1u width (5u fingers gave 11.2-13.4 Iu over corners, which set CMFB_G's static error); 13 Iu let the full-scale step of func take inn above vdd at ss
