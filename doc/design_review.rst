@@ -518,3 +518,9 @@ Findings on the crossings and the documents
      - Supply table, datasheet and pending say so.
      - Reading; ``make supply``.
      - fixed
+   * - X3 mismatch text named ff as the weak corner
+     - At ss a full-scale sample is held about 10 % off, or not held.
+     - medium
+     - Datasheet and pending say so.
+     - Reading.
+     - fixed
